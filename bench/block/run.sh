@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+# Runs one bench of bench/block/ (or a deck of bench/) outside sign-off, while designing a block:
+#   bash bench/block/run.sh BENCH CORNER
+# The run folder build/block/BENCH/CORNER gets the kit's OSDI lines in .spiceinit and a deck made of
+# the bench's title line, the corner's model and condition lines (the same corners as
+# signoff/ulu_fold.limits.toml), every netlist in build/xschem and spice/, then the rest of the bench.
+set -euo pipefail
+bench=${1:?bench name}; corner=${2:-tt}
+root=$(cd "$(dirname "$0")/../.." && pwd)
+deck=$root/bench/block/$bench.sp
+[ -f "$deck" ] || deck=$root/bench/$bench.sp
+[ -f "$deck" ] || { echo "no bench $bench in bench/block/ or bench/" >&2; exit 2; }
+models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice
+case $corner in
+  tt)      mos=tt; rc=typ; vdd=1.2;  temp=27 ;;
+  ss_hot)  mos=ss; rc=wcs; vdd=1.08; temp=85 ;;
+  ss_cold) mos=ss; rc=wcs; vdd=1.08; temp=-40 ;;
+  ff_cold) mos=ff; rc=bcs; vdd=1.32; temp=-40 ;;
+  *) echo "unknown corner $corner (tt ss_hot ss_cold ff_cold)" >&2; exit 2 ;;
+esac
+dir=$root/build/block/$bench/$corner
+mkdir -p "$dir"
+for f in "$models"/osdi/*.osdi; do echo "osdi '$f'"; done > "$dir/.spiceinit"
+{
+  head -n 1 "$deck"
+  echo "* corner $corner: mos_$mos res_$rc cap_$rc, $vdd V, $temp C"
+  echo ".lib $models/models/cornerMOSlv.lib mos_$mos"
+  echo ".lib $models/models/cornerRES.lib res_$rc"
+  echo ".lib $models/models/cornerCAP.lib cap_$rc"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
+  for n in "$root"/build/xschem/*.spice "$root"/spice/*.spice; do
+    [ -f "$n" ] && echo ".include $n"
+  done
+  tail -n +2 "$deck"
+} > "$dir/run.sp"
+cd "$dir"
+ngspice -b run.sp 2>&1 | tee run.log
+! grep -qiE 'timestep too small|^error|fatal' run.log
