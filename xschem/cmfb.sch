@@ -47,12 +47,12 @@ C {lab_pin.sym} 620 440 0 0 {name=l117 lab=ref}
 C {lab_pin.sym} 660 470 0 1 {name=l118 lab=t}
 C {lab_pin.sym} 660 440 0 1 {name=l119 lab=vss}
 T {MC2: as XMC1; output side: cm up, vcmfb up, steered loads less current} 700 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MC5 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MC5 w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l120 lab=t}
 C {lab_pin.sym} 1260 440 0 0 {name=l121 lab=icm}
 C {lab_pin.sym} 1300 470 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l123 lab=vss}
-T {MC5: tail 20 uA (twice icm)} 1340 420 0 0 0.2 0.2 {}
+T {MC5: tail 20 uA: two fingers of the diode's 2 um} 1340 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MCD w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l124 lab=icm}
 C {lab_pin.sym} -20 660 0 0 {name=l125 lab=icm}

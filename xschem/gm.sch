@@ -12,11 +12,11 @@ C {iopin.sym} -200 -300 0 0 {name=p3 lab=dn}
 C {iopin.sym} -200 -280 0 0 {name=p4 lab=igm}
 C {iopin.sym} -200 -260 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -240 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin1 w=36u l=36u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin1 w=45u l=45u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l100 lab=rfp}
 C {lab_pin.sym} 0 30 0 1 {name=l101 lab=g1}
 T {Cin1: 1.9 pF input coupling; against about 0.12 pF of pair gate it keeps the input divider near 0.4 dB} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cin2 w=36u l=36u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cin2 w=45u l=45u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l102 lab=rfn}
 C {lab_pin.sym} 640 30 0 1 {name=l103 lab=g2}
 T {Cin2: as XCin1} 700 -20 0 0 0.2 0.2 {}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1260 220 0 0 {name=l113 lab=g2}
 C {lab_pin.sym} 1300 250 0 1 {name=l114 lab=s2}
 C {lab_pin.sym} 1300 220 0 1 {name=l115 lab=vss}
 T {M2: as XM1} 1340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=Rs w=20u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=Rs w=40u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 410 0 1 {name=l116 lab=s1}
 C {lab_pin.sym} 0 470 0 1 {name=l117 lab=s2}
 T {Rs: about 10 ohm between the sinks: gm Rs/2 about 0.07; sets IIP3 near -3 dBm with 5 dB margin to -8 dBm} 60 420 0 0 0.2 0.2 {}
@@ -49,104 +49,110 @@ C {lab_pin.sym} 660 410 0 1 {name=l118 lab=s1}
 C {lab_pin.sym} 620 440 0 0 {name=l119 lab=igm}
 C {lab_pin.sym} 660 470 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l121 lab=vss}
-T {M3: sink, 1.1 mA at code 1000; Vdsat about 0.12 V, so Vds of 0.2 V keeps it saturated; L=0.3u for r_o} 700 420 0 0 0.2 0.2 {}
+T {M3: sink, 12 fingers of 5 um, 1.08 mA at code 1000; Vdsat about 0.12 V, so Vds of 0.2 V keeps it saturated; L=0.3u for r_o} 700 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=M4 w=60u l=0.3u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l122 lab=s2}
 C {lab_pin.sym} 1260 440 0 0 {name=l123 lab=igm}
 C {lab_pin.sym} 1300 470 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l125 lab=vss}
 T {M4: as XM3} 1340 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=4.4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l126 lab=igm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l126 lab=dg}
 C {lab_pin.sym} -20 660 0 0 {name=l127 lab=igm}
 C {lab_pin.sym} 20 690 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l129 lab=vss}
-T {MND: igm diode: 90 uA at code 1000 gives 1.1 mA a sink (ratio 13.6, less about 10% for the sinks' lower Vds)} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 660 0 0 {name=Cbn w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 640 630 0 1 {name=l130 lab=igm}
-C {lab_pin.sym} 640 690 0 1 {name=l131 lab=vss}
-T {Cbn: 0.6 pF: keeps LO and RF ripple coupled through the sinks' Cgd off the sink gates} 700 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MN3 w=1.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 630 0 1 {name=l132 lab=b3}
-C {lab_pin.sym} 1260 660 0 0 {name=l133 lab=igm}
-C {lab_pin.sym} 1300 690 0 1 {name=l134 lab=vss}
-C {lab_pin.sym} 1300 660 0 1 {name=l135 lab=vss}
-T {MN3: replica feed: sink/40, about 25 uA into the PMOS mirror} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MP3 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MND: sink replica: one 5 um finger of a sink, so 90 uA of igm at code 1000 gives 1.08 mA a sink (ratio 12)} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MRC w=6.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 630 0 1 {name=l130 lab=igm}
+C {lab_pin.sym} 620 660 0 0 {name=l131 lab=vbg}
+C {lab_pin.sym} 660 690 0 1 {name=l132 lab=dg}
+C {lab_pin.sym} 660 660 0 1 {name=l133 lab=vss}
+T {MRC: pair replica at the pair's current density: holds dg at the sinks' Vds, so the mirror ratio holds at any code} 700 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 660 0 0 {name=Cbn w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 630 0 1 {name=l134 lab=igm}
+C {lab_pin.sym} 1280 690 0 1 {name=l135 lab=vss}
+T {Cbn: 0.6 pF: keeps LO and RF ripple coupled through the sinks' Cgd off the sink gates} 1340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN3 w=1.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l136 lab=b3}
-C {lab_pin.sym} -20 880 0 0 {name=l137 lab=b3}
-C {lab_pin.sym} 20 910 0 1 {name=l138 lab=vdd}
-C {lab_pin.sym} 20 880 0 1 {name=l139 lab=vdd}
-T {MP3: PMOS diode of the replica feed} 60 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MP4 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 850 0 1 {name=l140 lab=vbg}
+C {lab_pin.sym} -20 880 0 0 {name=l137 lab=igm}
+C {lab_pin.sym} 20 910 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 20 880 0 1 {name=l139 lab=vss}
+T {MN3: replica feed: sink/40, about 25 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MP3 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 850 0 1 {name=l140 lab=b3}
 C {lab_pin.sym} 620 880 0 0 {name=l141 lab=b3}
 C {lab_pin.sym} 660 910 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 660 880 0 1 {name=l143 lab=vdd}
-T {MP4: sources the replica stack's current} 700 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 880 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MP3: PMOS diode of the replica feed} 700 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 880 0 0 {name=MP4 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 850 0 1 {name=l144 lab=vbg}
-C {lab_pin.sym} 1260 880 0 0 {name=l145 lab=vbg}
-C {lab_pin.sym} 1300 910 0 1 {name=l146 lab=x}
-C {lab_pin.sym} 1300 880 0 1 {name=l147 lab=vss}
-T {MR1: replica of one pair device at its current density (pair/40)} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR2 w=0.4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l148 lab=x}
+C {lab_pin.sym} 1260 880 0 0 {name=l145 lab=b3}
+C {lab_pin.sym} 1300 910 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 1300 880 0 1 {name=l147 lab=vdd}
+T {MP4: sources the replica stack's current} 1340 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l148 lab=vbg}
 C {lab_pin.sym} -20 1100 0 0 {name=l149 lab=vbg}
-C {lab_pin.sym} 20 1130 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 20 1130 0 1 {name=l150 lab=x}
 C {lab_pin.sym} 20 1100 0 1 {name=l151 lab=vss}
-T {MR2: low-voltage replica of the sink: its gate at vbg puts x near 0.2 V, the sinks' Vds in the main stack} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=Cbg w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1070 0 1 {name=l152 lab=vbg}
-C {lab_pin.sym} 640 1130 0 1 {name=l153 lab=vss}
-T {Cbg: 0.6 pF decoupling of the gate bias} 700 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1100 0 0 {name=MP1 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 1 {name=l154 lab=dp}
-C {lab_pin.sym} 1260 1100 0 0 {name=l155 lab=gl}
-C {lab_pin.sym} 1300 1130 0 1 {name=l156 lab=vdd}
-C {lab_pin.sym} 1300 1100 0 1 {name=l157 lab=vdd}
-T {MP1: load: no wider than 1.1 mA at |Vds| about 0.5 V needs; its drain is part of the 80 fF dp budget} 1340 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP2 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l158 lab=dn}
+T {MR1: replica of one pair device at its current density (pair/40)} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=MR2 w=0.4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1070 0 1 {name=l152 lab=x}
+C {lab_pin.sym} 620 1100 0 0 {name=l153 lab=vbg}
+C {lab_pin.sym} 660 1130 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 660 1100 0 1 {name=l155 lab=vss}
+T {MR2: low-voltage replica of the sink: its gate at vbg puts x near 0.2 V, the sinks' Vds in the main stack} 700 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=Cbg w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1070 0 1 {name=l156 lab=vbg}
+C {lab_pin.sym} 1280 1130 0 1 {name=l157 lab=vss}
+T {Cbg: 0.6 pF decoupling of the gate bias} 1340 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l158 lab=dp}
 C {lab_pin.sym} -20 1320 0 0 {name=l159 lab=gl}
 C {lab_pin.sym} 20 1350 0 1 {name=l160 lab=vdd}
 C {lab_pin.sym} 20 1320 0 1 {name=l161 lab=vdd}
-T {MP2: as XMP1} 60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1320 0 0 {name=Ra1 w=1u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1290 0 1 {name=l162 lab=dp}
-C {lab_pin.sym} 640 1350 0 1 {name=l163 lab=m}
-T {Ra1: 9.7 kohm CM sense: loads dp by 0.1 mS, under 2% of the RF path} 700 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 1320 0 0 {name=Ra2 w=1u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 1290 0 1 {name=l164 lab=dn}
-C {lab_pin.sym} 1280 1350 0 1 {name=l165 lab=m}
-T {Ra2: as XRa1} 1340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=Rt w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1510 0 1 {name=l166 lab=m}
-C {lab_pin.sym} 0 1570 0 1 {name=l167 lab=gl}
-T {Rt: tap: 10 kohm under the midpoint, so |Vgs| - |Vds| of the loads is about 0.15 V} 60 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1540 0 0 {name=Cff w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1510 0 1 {name=l168 lab=m}
-C {lab_pin.sym} 640 1570 0 1 {name=l169 lab=gl}
-T {Cff: 0.15 pF across the tap: the loads' gates follow the CM at high frequency (second pole of the CM loop moved out)} 700 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1540 0 0 {name=Mt w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1510 0 1 {name=l170 lab=gl}
-C {lab_pin.sym} 1260 1540 0 0 {name=l171 lab=igm}
-C {lab_pin.sym} 1300 1570 0 1 {name=l172 lab=vss}
-C {lab_pin.sym} 1300 1540 0 1 {name=l173 lab=vss}
-T {Mt: tap sink, about 15 uA, tracks the trimmed current} 1340 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=Cwdp C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 1 {name=l174 lab=dp}
-C {lab_pin.sym} 0 1790 0 1 {name=l175 lab=vss}
-T {Cwdp: estimated wire load of dp until drawn} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1760 0 0 {name=Cwdn C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 640 1730 0 1 {name=l176 lab=dn}
-C {lab_pin.sym} 640 1790 0 1 {name=l177 lab=vss}
-T {Cwdn: estimated wire load of dn until drawn} 700 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1760 0 0 {name=Cwg1 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1280 1730 0 1 {name=l178 lab=g1}
-C {lab_pin.sym} 1280 1790 0 1 {name=l179 lab=vss}
-T {Cwg1: estimated wire load of the gate net} 1340 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=Cwg2 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1950 0 1 {name=l180 lab=g2}
-C {lab_pin.sym} 0 2010 0 1 {name=l181 lab=vss}
-T {Cwg2: estimated wire load of the gate net} 60 1960 0 0 0.2 0.2 {}
+T {MP1: load: no wider than 1.1 mA at |Vds| about 0.5 V needs; its drain is part of the 80 fF dp budget} 60 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1290 0 1 {name=l162 lab=dn}
+C {lab_pin.sym} 620 1320 0 0 {name=l163 lab=gl}
+C {lab_pin.sym} 660 1350 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 660 1320 0 1 {name=l165 lab=vdd}
+T {MP2: as XMP1} 700 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1320 0 0 {name=Ra1 w=1u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1290 0 1 {name=l166 lab=dp}
+C {lab_pin.sym} 1280 1350 0 1 {name=l167 lab=m}
+T {Ra1: 9.7 kohm CM sense: loads dp by 0.1 mS, under 2% of the RF path} 1340 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=Ra2 w=1u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1510 0 1 {name=l168 lab=dn}
+C {lab_pin.sym} 0 1570 0 1 {name=l169 lab=m}
+T {Ra2: as XRa1} 60 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1540 0 0 {name=Rt w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1510 0 1 {name=l170 lab=m}
+C {lab_pin.sym} 640 1570 0 1 {name=l171 lab=gl}
+T {Rt: tap: 10 kohm under the midpoint, so |Vgs| - |Vds| of the loads is about 0.15 V} 700 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1540 0 0 {name=Cff w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1510 0 1 {name=l172 lab=m}
+C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=gl}
+T {Cff: 0.15 pF across the tap: the loads' gates follow the CM at high frequency (second pole of the CM loop moved out)} 1340 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=Mt w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l174 lab=gl}
+C {lab_pin.sym} -20 1760 0 0 {name=l175 lab=igm}
+C {lab_pin.sym} 20 1790 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 20 1760 0 1 {name=l177 lab=vss}
+T {Mt: tap sink, about 15 uA, tracks the trimmed current} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1760 0 0 {name=Cwdp C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 640 1730 0 1 {name=l178 lab=dp}
+C {lab_pin.sym} 640 1790 0 1 {name=l179 lab=vss}
+T {Cwdp: estimated wire load of dp until drawn} 700 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1760 0 0 {name=Cwdn C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1280 1730 0 1 {name=l180 lab=dn}
+C {lab_pin.sym} 1280 1790 0 1 {name=l181 lab=vss}
+T {Cwdn: estimated wire load of dn until drawn} 1340 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=Cwg1 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1950 0 1 {name=l182 lab=g1}
+C {lab_pin.sym} 0 2010 0 1 {name=l183 lab=vss}
+T {Cwg1: estimated wire load of the gate net} 60 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=Cwg2 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 640 1950 0 1 {name=l184 lab=g2}
+C {lab_pin.sym} 640 2010 0 1 {name=l185 lab=vss}
+T {Cwg2: estimated wire load of the gate net} 700 1960 0 0 0.2 0.2 {}

@@ -48,91 +48,97 @@ C {lab_pin.sym} 1260 220 0 0 {name=l117 lab=gn}
 C {lab_pin.sym} 1300 250 0 1 {name=l118 lab=csn}
 C {lab_pin.sym} 1300 220 0 1 {name=l119 lab=vss}
 T {M8: as XM5} 1340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 w=40u l=0.3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 w=60u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l120 lab=csp}
 C {lab_pin.sym} -20 440 0 0 {name=l121 lab=iq}
 C {lab_pin.sym} 20 470 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l123 lab=vss}
-T {M9: sink 0.6 mA a side, flat in temperature (DR4); Vdsat about 0.13 V} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M10 w=40u l=0.3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M9: sink 0.6 mA a side, 20 fingers of the diode's 3 um (ratio exact, no narrow-width error); flat in temperature (DR4); L=0.5u so the held LO phase (source node 0.3 V higher) moves it under 3%} 60 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M10 w=60u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l124 lab=csn}
 C {lab_pin.sym} 620 440 0 0 {name=l125 lab=iq}
 C {lab_pin.sym} 660 470 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l127 lab=vss}
 T {M10: as XM9} 700 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MQD w=2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 410 0 1 {name=l128 lab=iq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MQD w=3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 410 0 1 {name=l128 lab=dq}
 C {lab_pin.sym} 1260 440 0 0 {name=l129 lab=iq}
 C {lab_pin.sym} 1300 470 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l131 lab=vss}
-T {MQD: iq diode: 30 uA gives 0.6 mA a sink} 1340 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=Cbq w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 0 630 0 1 {name=l132 lab=iq}
-C {lab_pin.sym} 0 690 0 1 {name=l133 lab=vss}
-T {Cbq: 0.6 pF: holds the sink gates against the 2 fLO ripple of csp} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MQ3 w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 630 0 1 {name=l134 lab=q3}
-C {lab_pin.sym} 620 660 0 0 {name=l135 lab=iq}
-C {lab_pin.sym} 660 690 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 660 660 0 1 {name=l137 lab=vss}
-T {MQ3: replica feed: sink/40, 15 uA} 700 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 660 0 0 {name=MQP3 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MQD: sink replica (sink/20): 30 uA of iq gives 0.6 mA a sink; its Vds matches the sinks'} 1340 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MQC w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l132 lab=iq}
+C {lab_pin.sym} -20 660 0 0 {name=l133 lab=vbl}
+C {lab_pin.sym} 20 690 0 1 {name=l134 lab=dq}
+C {lab_pin.sym} 20 660 0 1 {name=l135 lab=vss}
+T {MQC: switch replica: one 4 um finger of a switch at 30 uA against 37 uA a finger in the balanced quad: holds dq at the quad's source-node voltage, so the sink mirror sees the sinks' own Vds} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 660 0 0 {name=Cbq w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 640 630 0 1 {name=l136 lab=iq}
+C {lab_pin.sym} 640 690 0 1 {name=l137 lab=vss}
+T {Cbq: 0.6 pF: holds the sink gates against the 2 fLO ripple of csp} 700 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MQ3 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l138 lab=q3}
-C {lab_pin.sym} 1260 660 0 0 {name=l139 lab=q3}
-C {lab_pin.sym} 1300 690 0 1 {name=l140 lab=vdd}
-C {lab_pin.sym} 1300 660 0 1 {name=l141 lab=vdd}
-T {MQP3: PMOS diode of the replica feed} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MQP4 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l142 lab=vbl}
+C {lab_pin.sym} 1260 660 0 0 {name=l139 lab=iq}
+C {lab_pin.sym} 1300 690 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 1300 660 0 1 {name=l141 lab=vss}
+T {MQ3: replica feed: sink/40, 15 uA} 1340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MQP3 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l142 lab=q3}
 C {lab_pin.sym} -20 880 0 0 {name=l143 lab=q3}
 C {lab_pin.sym} 20 910 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 20 880 0 1 {name=l145 lab=vdd}
-T {MQP4: sources the replica stack's current} 60 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 880 0 0 {name=MQR1 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MQP3: PMOS diode of the replica feed} 60 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MQP4 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 850 0 1 {name=l146 lab=vbl}
-C {lab_pin.sym} 620 880 0 0 {name=l147 lab=vbl}
-C {lab_pin.sym} 660 910 0 1 {name=l148 lab=xq}
-C {lab_pin.sym} 660 880 0 1 {name=l149 lab=vss}
-T {MQR1: replica of one switch at its balanced current density (switch/20)} 700 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 880 0 0 {name=MQR2 w=0.3u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 850 0 1 {name=l150 lab=xq}
+C {lab_pin.sym} 620 880 0 0 {name=l147 lab=q3}
+C {lab_pin.sym} 660 910 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 660 880 0 1 {name=l149 lab=vdd}
+T {MQP4: sources the replica stack's current} 700 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 880 0 0 {name=MQR1 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 850 0 1 {name=l150 lab=vbl}
 C {lab_pin.sym} 1260 880 0 0 {name=l151 lab=vbl}
-C {lab_pin.sym} 1300 910 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1300 910 0 1 {name=l152 lab=xq}
 C {lab_pin.sym} 1300 880 0 1 {name=l153 lab=vss}
-T {MQR2: low-voltage replica of the sink: puts the source node near 0.2 V} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=Cbl w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 1 {name=l154 lab=vbl}
-C {lab_pin.sym} 0 1130 0 1 {name=l155 lab=vss}
-T {Cbl: 0.6 pF decoupling of the LO bias} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=CL1 w=14u l=14u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1070 0 1 {name=l156 lab=lop}
-C {lab_pin.sym} 640 1130 0 1 {name=l157 lab=gp}
-T {CL1: 0.29 pF LO coupling: about 0.27 V peak at each gate from the 0 dBm port} 700 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=CL2 w=14u l=14u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1070 0 1 {name=l158 lab=lon}
-C {lab_pin.sym} 1280 1130 0 1 {name=l159 lab=gn}
-T {CL2: as XCL1} 1340 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=RL1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1290 0 1 {name=l160 lab=gp}
-C {lab_pin.sym} 0 1350 0 1 {name=l161 lab=vbl}
-T {RL1: 10 kohm LO gate bias} 60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1320 0 0 {name=RL2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1290 0 1 {name=l162 lab=gn}
-C {lab_pin.sym} 640 1350 0 1 {name=l163 lab=vbl}
-T {RL2: as XRL1} 700 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1320 0 0 {name=Cwcp C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1280 1290 0 1 {name=l164 lab=csp}
-C {lab_pin.sym} 1280 1350 0 1 {name=l165 lab=vss}
-T {Cwcp: estimated Cc bottom-plate and wire load of csp until drawn} 1340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=Cwcn C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1510 0 1 {name=l166 lab=csn}
-C {lab_pin.sym} 0 1570 0 1 {name=l167 lab=vss}
-T {Cwcn: as XCwcp} 60 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=Cwgp C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 640 1510 0 1 {name=l168 lab=gp}
-C {lab_pin.sym} 640 1570 0 1 {name=l169 lab=vss}
-T {Cwgp: estimated wire load of gp} 700 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1540 0 0 {name=Cwgn C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1280 1510 0 1 {name=l170 lab=gn}
-C {lab_pin.sym} 1280 1570 0 1 {name=l171 lab=vss}
-T {Cwgn: estimated wire load of gn} 1340 1520 0 0 0.2 0.2 {}
+T {MQR1: replica of one switch at its balanced current density (switch/20)} 1340 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MQR2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l154 lab=xq}
+C {lab_pin.sym} -20 1100 0 0 {name=l155 lab=vbl}
+C {lab_pin.sym} 20 1130 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l157 lab=vss}
+T {MQR2: low-voltage replica of the sink: puts the source node near 0.2 V} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=Cbl w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1070 0 1 {name=l158 lab=vbl}
+C {lab_pin.sym} 640 1130 0 1 {name=l159 lab=vss}
+T {Cbl: 0.6 pF decoupling of the LO bias} 700 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=CL1 w=14u l=14u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1070 0 1 {name=l160 lab=lop}
+C {lab_pin.sym} 1280 1130 0 1 {name=l161 lab=gp}
+T {CL1: 0.29 pF LO coupling: about 0.27 V peak at each gate from the 0 dBm port} 1340 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CL2 w=14u l=14u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1290 0 1 {name=l162 lab=lon}
+C {lab_pin.sym} 0 1350 0 1 {name=l163 lab=gn}
+T {CL2: as XCL1} 60 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1320 0 0 {name=RL1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1290 0 1 {name=l164 lab=gp}
+C {lab_pin.sym} 640 1350 0 1 {name=l165 lab=vbl}
+T {RL1: 10 kohm LO gate bias} 700 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1320 0 0 {name=RL2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1290 0 1 {name=l166 lab=gn}
+C {lab_pin.sym} 1280 1350 0 1 {name=l167 lab=vbl}
+T {RL2: as XRL1} 1340 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=Cwcp C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 1 {name=l168 lab=csp}
+C {lab_pin.sym} 0 1570 0 1 {name=l169 lab=vss}
+T {Cwcp: estimated Cc bottom-plate and wire load of csp until drawn} 60 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=Cwcn C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 640 1510 0 1 {name=l170 lab=csn}
+C {lab_pin.sym} 640 1570 0 1 {name=l171 lab=vss}
+T {Cwcn: as XCwcp} 700 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1540 0 0 {name=Cwgp C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1280 1510 0 1 {name=l172 lab=gp}
+C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=vss}
+T {Cwgp: estimated wire load of gp} 1340 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=Cwgn C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1730 0 1 {name=l174 lab=gn}
+C {lab_pin.sym} 0 1790 0 1 {name=l175 lab=vss}
+T {Cwgn: estimated wire load of gn} 60 1740 0 0 0.2 0.2 {}

@@ -3,7 +3,8 @@
 #   bash bench/block/run.sh BENCH CORNER
 # The run folder build/block/BENCH/CORNER gets the kit's OSDI lines in .spiceinit and a deck made of
 # the bench's title line, the corner's model and condition lines (the same corners as
-# signoff/ulu_fold.limits.toml), every netlist in build/xschem and spice/, then the rest of the bench.
+# signoff/ulu_fold.limits.toml), every netlist in build/xschem, then the rest of the bench with $ROOT
+# replaced by the project's root (as the sign-off command does), so that decks include spice/ themselves.
 set -euo pipefail
 bench=${1:?bench name}; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -29,10 +30,10 @@ for f in "$models"/osdi/*.osdi; do echo "osdi '$f'"; done > "$dir/.spiceinit"
   echo ".lib $models/models/cornerCAP.lib cap_$rc"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  for n in "$root"/build/xschem/*.spice "$root"/spice/*.spice; do
+  for n in "$root"/build/xschem/*.spice; do
     [ -f "$n" ] && echo ".include $n"
   done
-  tail -n +2 "$deck"
+  tail -n +2 "$deck" | sed "s#\$ROOT#$root#g"
 } > "$dir/run.sp"
 cd "$dir"
 ngspice -b run.sp 2>&1 | tee run.log

@@ -1,0 +1,88 @@
+startup: bias cell with its next stages, supply ramps of 1 us and 1 ms, reference current 20 us after each
+* The sign-off command supplies the models, .temp, .param vdd and the cells; this deck uses {vdd}.
+* While designing: bash bench/block/run.sh startup CORNER.
+* Loads, for now the same transistor diodes as bench/block/bias_op.sp, each through a 0 V ammeter:
+*   itrim, il: PMOS diode W=10u L=1u from vdd; iq, icm: NMOS diode W=10u L=1u to vss.
+* iref = itrim output current 20 us after the ramp ends (t = 21 us and t = 1.02 ms).
+* The start-up device's current is read at the same instant from a node voltage, not from a device:
+* the cell has an rppd RSU (w=0.5u l=19.5u, at least 8.9 kohm at every corner) between the start-up device's
+* source (net nsu) and vss, so isu <= v(xdut.nsu)/8.9 kohm. It has let go when isu < 1% of the measured iref.
+* A figure is void (not printed) when its measure failed or the start-up device has not let go;
+* iref_ua (the lower of the two) is printed only when both are.
+.param tramp=1u
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+xdut itrim iq icm il vdd vss bias
+vatr itrim dtr 0
+xdtr dtr dtr vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
+vail il dil 0
+xdil dil dil vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
+vaiq iq diq 0
+xdiq diq diq vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1
+vaicm icm dicm 0
+xdicm dicm dicm vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1
+.option method=gear reltol=1e-4
+.save v(vdd) v(xdut.nsu) i(vatr)
+.control
+set num_threads=1
+set ok1 = 0
+set ok2 = 0
+* ---------------- 1 us ramp, measured at 21 us
+tran 10n 21u 0 20n
+let a = -999
+let s = -999
+meas tran a find i(vatr) at=21u
+meas tran s find v(xdut.nsu) at=21u
+if a = -999 | s = -999
+  echo startup: a measure failed after the 1 us ramp: iref_1us_ua void
+else
+  let i1 = -1e6*a
+  let isu = 1e6*s/8.9e3
+  echo "isu_1us_ua = $&isu"
+  if isu < 0.01*i1
+    echo "startup_let_go_1us = 1"
+    echo "iref_1us_ua = $&i1"
+    set ok1 = 1
+    set v1 = "$&i1"
+  else
+    echo "startup_let_go_1us = 0"
+    echo startup: the start-up device still carries current after the 1 us ramp: iref_1us_ua void
+  end
+end
+destroy all
+* ---------------- 1 ms ramp, measured at 1.02 ms
+alterparam tramp=1m
+reset
+tran 100n 1.02m 0 1u
+let a = -999
+let s = -999
+meas tran a find i(vatr) at=1.02m
+meas tran s find v(xdut.nsu) at=1.02m
+if a = -999 | s = -999
+  echo startup: a measure failed after the 1 ms ramp: iref_1ms_ua void
+else
+  let i2 = -1e6*a
+  let isu = 1e6*s/8.9e3
+  echo "isu_1ms_ua = $&isu"
+  if isu < 0.01*i2
+    echo "startup_let_go_1ms = 1"
+    echo "iref_1ms_ua = $&i2"
+    set ok2 = 1
+    set v2 = "$&i2"
+  else
+    echo "startup_let_go_1ms = 0"
+    echo startup: the start-up device still carries current after the 1 ms ramp: iref_1ms_ua void
+  end
+end
+destroy all
+if $ok1 = 1 & $ok2 = 1
+  let lo = $v1
+  if $v2 < $v1
+    let lo = $v2
+  end
+  echo "iref_ua = $&lo"
+else
+  echo startup: iref_ua void
+end
+.endc
+.end
