@@ -32,12 +32,22 @@ cifn ifn vss 0.5p
 .control
 set num_threads=1
 set filetype=binary
-foreach f 5150 5500 5800 5850
-  alterparam frf = $f.0e6
-  reset
-  * settle 15 ns, window 15 to 35 ns; largest step 5 ps, under 1/30 of the highest RF period
-  tran 2p 35n 0 5p
-  write band_$f.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
-end
+* each run: settle 15 ns, window 15 to 35 ns; largest step 5 ps, under 1/30 of the highest RF period
+alterparam frf = 5150e6
+reset
+tran 2p 35n 0 5p
+write band_5150.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
+alterparam frf = 5500e6
+reset
+tran 2p 35n 0 5p
+write band_5500.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
+alterparam frf = 5800e6
+reset
+tran 2p 35n 0 5p
+write band_5800.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
+alterparam frf = 5850e6
+reset
+tran 2p 35n 0 5p
+write band_5850.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
 .endc
 .end

@@ -1,8 +1,7 @@
 startup: bias cell with its next stages, supply ramps of 1 us and 1 ms, reference current 20 us after each
 * The sign-off command supplies the models, .temp, .param vdd and the cells; this deck uses {vdd}.
 * While designing: bash bench/block/run.sh startup CORNER.
-* Loads, for now the same transistor diodes as bench/block/bias_op.sp, each through a 0 V ammeter:
-*   itrim, il: PMOS diode W=10u L=1u from vdd; iq, icm: NMOS diode W=10u L=1u to vss.
+* Loads: the bias block's real next stages (below).
 * iref = itrim output current 20 us after the ramp ends (t = 21 us and t = 1.02 ms).
 * The start-up device's current is read at the same instant from a node voltage, not from a device:
 * the cell has an rppd RSU (w=0.5u l=19.5u, at least 8.9 kohm at every corner) between the start-up device's
@@ -12,15 +11,22 @@ startup: bias cell with its next stages, supply ramps of 1 us and 1 ms, referenc
 .param tramp=1u
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
+.include $ROOT/spice/core.spice
 xdut itrim iq icm il vdd vss bias
-vatr itrim dtr 0
-xdtr dtr dtr vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
-vail il dil 0
-xdil dil dil vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
-vaiq iq diq 0
-xdiq diq diq vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1
-vaicm icm dicm 0
-xdicm dicm dicm vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1
+* the next stages, as in ulu_fold: trim (at code 1000, its pins tied to the ramping supply and ground), the
+* core (gm through trim's igm, quad on iq, IF loads on il) and the CMFB amplifier on icm; itrim through an
+* ammeter. RF and LO pins at zero through 25 ohm; IF loads 2 kohm differential and 0.5 pF each.
+vatr itrim itr 0
+xtrim itr igm vdd vss vss vss vdd vss trim
+xcore rfp rfn lop lon ifp ifn gp gn vcmfb igm iq il vdd vss core
+xcmfb ifp ifn vcmfb icm vdd vss cmfb
+rr1 rfp 0 25
+rr2 rfn 0 25
+rl1 lop 0 25
+rl2 lon 0 25
+rif ifp ifn 2k
+cifp ifp vss 0.5p
+cifn ifn vss 0.5p
 .option method=gear reltol=1e-4
 .save v(vdd) v(xdut.nsu) i(vatr)
 .control

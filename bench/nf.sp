@@ -1,0 +1,116 @@
+ulu-fold nf bench: DSB noise figure, an estimate from .noise with the quad held in each LO phase
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate:
+*   F_DSB = 1 + S_rf/S_src + S_if/(2 Gc^2 S_src)
+* S_src = 4kT x 50 ohm: the differential source's EMF noise.
+* S_rf: input-referred noise at 5.8 GHz with the quad held in a phase (the RF-side sources: input pair,
+*   degeneration, gm loads, bias resistors and sinks, through the held switches), the same in both sidebands.
+* S_if: output noise at 100 MHz across ifp, ifn with the quad held (IF loads, switches, sinks, CMFB).
+* Gc: conversion voltage gain of the same netlist, from a 25 ns transient with the LO running (the gate
+*   drives cut off), DFT over the coherent window 15 to 25 ns, computed in this deck.
+* The noise injected by the switches while the LO crosses is not in either held phase: the estimate reads low
+* by that much. Each phase is printed, and nf_dsb_db is the worse.
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/ulu_fold.spice
+.param alo={sqrt(8*50*1e-3)/2}
+.param arf={sqrt(8*50*1e-3*10**(-30/10))/2}
+.option method=gear reltol=1e-4
+xdut rfp rfn lop lon ifp ifn gp gn vcmfb vcmfb trim3 trim2 trim1 trim0 vdd vss ulu_fold_open
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vt3 trim3 0 {vdd}
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+* one differential RF source for .noise (vin), and the transient's antiphase tones in series with it
+vin sr1 sr1t dc 0 ac 1
+vr1 sr1t 0 sin(0 {arf} 5.8g)
+vr2 sr2 0 sin(0 {-arf} 5.8g)
+rr1 sr1 rfp 25
+rr2 sr2 rfn 25
+vl1 sl1 0 sin(0 {alo} 5.7g)
+vl2 sl2 0 sin(0 {-alo} 5.7g)
+rl1 sl1 lop 25
+rl2 sl2 lon 25
+* held LO: gp, gn through 25 ohm from bench sources
+vgp sgp 0 0.7
+vgn sgn 0 0.7
+rgp sgp gp 25
+rgn sgn gn 25
+rif ifp ifn 2k
+cifp ifp vss 0.5p
+cifn ifn vss 0.5p
+.control
+set num_threads=1
+* conversion gain with the LO running: gate drives cut off
+alter rgp = 1e12
+alter rgn = 1e12
+tran 2p 25n 0 5p
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+let t = time
+let w = (t ge 15n)
+let n = mean(w)
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+let ic = mean(w*vif*cos(2*pi*100e6*t))
+let is = mean(w*vif*sin(2*pi*100e6*t))
+let rc = mean(w*vrf*cos(2*pi*5.8e9*t))
+let rs = mean(w*vrf*sin(2*pi*5.8e9*t))
+let gcv = sqrt(ic*ic + is*is)/sqrt(rc*rc + rs*rs)
+let gcdb = 20*log10(gcv)
+echo "nf_gc_db = $&gcdb"
+set gcs = "$&gcv"
+destroy all
+* held phases: gate bias from an operating point, +-0.3 V
+alter rgp = 25
+alter rgn = 25
+alter vr1 dc = 0
+op
+let vg = v(xdut.xcore.xquad.vbl)
+alter vgp dc = vg
+alter vgn dc = vg
+op
+let vg = v(xdut.xcore.xquad.vbl)
+let vga = vg + 0.3
+let vgb = vg - 0.3
+set vgh = "$&vga"
+set vgl = "$&vgb"
+set worst = -1
+set bad = 0
+let ssrc = 4*1.380649e-23*300.15*50
+set ss = "$&ssrc"
+set k = 0
+foreach state phase_a phase_b
+  if $k = 0
+    alter vgp dc = $vgh
+    alter vgn dc = $vgl
+  else
+    alter vgp dc = $vgl
+    alter vgn dc = $vgh
+  end
+  noise v(ifp,ifn) vin lin 1 5.8g 5.8g
+  let srf = inoise_spectrum^2
+  set srfs = "$&srf"
+  destroy all
+  noise v(ifp,ifn) vin lin 1 100meg 100meg
+  let sif = onoise_spectrum^2
+  let srf = $srfs
+  let f = 1 + srf/$ss + sif/(2*$gcs*$gcs*$ss)
+  let nf = 10*log10(f)
+  let nrf = 10*log10(1 + srf/$ss)
+  echo "nf_dsb_db_$state = $&nf"
+  echo "nf_rf_side_db_$state = $&nrf"
+  if $worst < 0
+    set worst = "$&nf"
+  else
+    let wo = $worst
+    if nf > wo
+      set worst = "$&nf"
+    end
+  end
+  destroy all
+  let kn = $k + 1
+  set k = "$&kn"
+end
+echo "nf_dsb_db = $worst"
+.endc
+.end
