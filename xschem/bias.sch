@@ -93,7 +93,7 @@ C {lab_pin.sym} 960 1170 0 1 {name=l39 lab=ce2}
 C {lab_pin.sym} 960 1230 0 1 {name=l40 lab=vss}
 T {RE: about 26 kohm, PTAT drop about 32 mV at 27
 C} 1000 1240 0 0 0.2 0.2 {}
-T {Constant-gm outputs: itrim sink 20 uA, icm source 10 uA} 1260 -60 0 0 0.3 0.3 {}
+T {Constant-gm output: itrim sink 20 uA (icm is taken from the flat branch)} 1260 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTR l=4u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l41 lab=ntr}
 C {lab_pin.sym} 1280 100 0 0 {name=l42 lab=vn}
@@ -107,14 +107,14 @@ C {lab_pin.sym} 1640 130 0 1 {name=l47 lab=ntr}
 C {lab_pin.sym} 1640 100 0 1 {name=l48 lab=vss}
 T {MTRC: cascode like MN1C; the trim diode sits
 at vdd - 0.55 V, ample for 2 Vds} 1660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MCM l=4u w=5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MCM l=2u w=2.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 70 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1920 100 0 0 {name=l50 lab=vp}
+C {lab_pin.sym} 1920 100 0 0 {name=l50 lab=vq}
 C {lab_pin.sym} 1960 130 0 1 {name=l51 lab=icm}
 C {lab_pin.sym} 1960 100 0 1 {name=l52 lab=vdd}
-T {MCM: icm = 4 core units = 10 uA, constant gm,
-into the CMFB tail diode (0.45-0.6 V)} 1980 140 0 0 0.2 0.2 {}
-T {Temperature-flat branch: I_flat = (Vgs(MA)/R2 + I_ptat)/2.5; iq source and il sink 30 uA each} 1260 640 0 0 0.3 0.3 {}
+T {MCM: icm = 2.5 I_flat = 11.5 uA from the flat branch, so the
+CMFB's steering range (9 x its tail) tracks the quad sinks it must balance} 1980 140 0 0 0.2 0.2 {}
+T {Temperature-flat branch: I_flat = (Vgs(MA)/R2 + I_ptat)/2.5; iq source and il sink 30 uA each, icm source 11.5 uA} 1260 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=MPB l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1280 800 0 0 {name=l54 lab=vp}

@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 410 0 1 {name=l120 lab=csp}
 C {lab_pin.sym} -20 440 0 0 {name=l121 lab=iq}
 C {lab_pin.sym} 20 470 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l123 lab=vss}
-T {M9: sink 0.6 mA a side, 20 fingers of the diode's 3 um (ratio exact, no narrow-width error); flat in temperature (DR4); L=0.5u so the held LO phase (source node 0.3 V higher) moves it under 3%} 60 420 0 0 0.2 0.2 {}
+T {M9: sink 0.6 mA a side, 20 fingers of the diode's 3 um (ratio exact, no narrow-width error); flat in temperature (DR4); L=0.5u; its Vds moves with the LO, and the diode's cascode MQCA, MQCB moves with it} 60 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M10 w=60u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l124 lab=csn}
 C {lab_pin.sym} 620 440 0 0 {name=l125 lab=iq}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 1260 440 0 0 {name=l129 lab=iq}
 C {lab_pin.sym} 1300 470 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l131 lab=vss}
 T {MQD: sink replica (sink/20): 30 uA of iq gives 0.6 mA a sink; its Vds matches the sinks'} 1340 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MQC w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MQCA w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l132 lab=iq}
-C {lab_pin.sym} -20 660 0 0 {name=l133 lab=vbl}
+C {lab_pin.sym} -20 660 0 0 {name=l133 lab=gp}
 C {lab_pin.sym} 20 690 0 1 {name=l134 lab=dq}
 C {lab_pin.sym} 20 660 0 1 {name=l135 lab=vss}
-T {MQC: switch replica: one 4 um finger of a switch at 30 uA against 37 uA a finger in the balanced quad: holds dq at the quad's source-node voltage, so the sink mirror sees the sinks' own Vds} 60 640 0 0 0.2 0.2 {}
+T {MQCA: switch replica on gp, one 2 um finger: with MQCB it is one quad side at 1/20 (15 uA a 2 um finger against 19 in the quad), so dq follows the source nodes under LO and with a phase held, and the sink mirror sees the sinks' own Vds} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 660 0 0 {name=Cbq w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 640 630 0 1 {name=l136 lab=iq}
 C {lab_pin.sym} 640 690 0 1 {name=l137 lab=vss}
@@ -142,3 +142,9 @@ C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=Cwgn C=5f model=cparasitic spicepre
 C {lab_pin.sym} 0 1730 0 1 {name=l174 lab=gn}
 C {lab_pin.sym} 0 1790 0 1 {name=l175 lab=vss}
 T {Cwgn: estimated wire load of gn} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=MQCB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 630 0 1 {name=l900 lab=iq}
+C {lab_pin.sym} 2980 660 0 0 {name=l901 lab=gn}
+C {lab_pin.sym} 3020 690 0 1 {name=l902 lab=dq}
+C {lab_pin.sym} 3020 660 0 1 {name=l903 lab=vss}
+T {MQCB: as XMQCA, on gn} 3060 640 0 0 0.2 0.2 {}

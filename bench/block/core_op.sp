@@ -50,10 +50,10 @@ let id = @n.xdut.xm.xcore.xquad.xmqd.nsg13_lv_nmos[ids]*1e6
 let vds = @n.xdut.xm.xcore.xquad.xmqd.nsg13_lv_nmos[vds]
 let vdss = @n.xdut.xm.xcore.xquad.xmqd.nsg13_lv_nmos[vdss]
 echo "quad.xmqd: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xquad.xmqc.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xquad.xmqc.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xm.xcore.xquad.xmqc.nsg13_lv_nmos[vdss]
-echo "quad.xmqc: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xm.xcore.xquad.xmqca.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xm.xcore.xquad.xmqca.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xm.xcore.xquad.xmqca.nsg13_lv_nmos[vdss]
+echo "quad.xmqca: id_ua $&id vds $&vds vdsat $&vdss"
 let id = @n.xdut.xm.xcore.xifl.xmf1.nsg13_lv_pmos[ids]*1e6
 let vds = @n.xdut.xm.xcore.xifl.xmf1.nsg13_lv_pmos[vds]
 let vdss = @n.xdut.xm.xcore.xifl.xmf1.nsg13_lv_pmos[vdss]

@@ -1,0 +1,77 @@
+ulu-fold RF current split at 5.8 GHz: gm plus quad, one LO phase held (design review DR1)
+* The blocks of ulu_fold_open instantiated here with 0 V probes in the dp, dn nets (between gm and Cc)
+* and in the IF nets (between the quad's switch drains and the loads), code 1000, RF a 50 ohm
+* differential port, LO pins at zero, gp, gn held at the quad's gate bias +-0.3 V (phase A: the whole
+* RF current of each source node goes to one IF side). Two AC runs at 5.8 GHz:
+*  1. dp, dn held at AC ground by 1 uF: the pair's short-circuit output current i_sc;
+*  2. as built: the current into the quad i_cc and the current out of the switches i_sw.
+* It prints the losses 20 log10 of i_cc/i_sc (dp node) and i_sw/i_cc (source node) and their sum,
+* against the 1.9 dB split of the gain chain's budget.
+.include $ROOT/spice/core.spice
+.option method=gear reltol=1e-4
+xgm   rfp rfn gdp gdn igm vdd vss gm
+xquad dp dn lop lon gp gn qifp qifn iq vdd vss quad
+xifl  ifp ifn vcmfb il vdd ifload
+xcmfb ifp ifn vcmfb icm vdd vss cmfb
+xbias itrim iq icm il vdd vss bias
+xtrim itrim igm trim3 trim2 trim1 trim0 vdd vss trim
+vsp gdp dp 0
+vsn gdn dn 0
+vip qifp ifp 0
+vin qifn ifn 0
+csp dp 0 1u
+csn dn 0 1u
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vt3 trim3 0 {vdd}
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vrp srp 0 dc 0 ac 0.5
+vrn srn 0 dc 0 ac 0.5 180
+rr1 srp rfp 25
+rr2 srn rfn 25
+rl1 lop 0 25
+rl2 lon 0 25
+vgp sgp 0 0.7
+vgn sgn 0 0.7
+rgp sgp gp 25
+rgn sgn gn 25
+rif ifp ifn 2k
+cifp ifp vss 0.5p
+cifn ifn vss 0.5p
+.control
+set num_threads=1
+op
+let vg = v(xquad.vbl)
+alter vgp dc = vg
+alter vgn dc = vg
+op
+let vg = v(xquad.vbl)
+let vga = vg + 0.3
+let vgb = vg - 0.3
+alter vgp dc = vga
+alter vgn dc = vgb
+* run 1: dp, dn at AC ground
+ac lin 1 5.8g 5.8g
+let isc = abs(i(vsp) - i(vsn))/2
+set isc = "$&isc"
+* run 2: as built
+alter csp c = 1e-18
+alter csn c = 1e-18
+ac lin 1 5.8g 5.8g
+let icc = abs(i(vsp) - i(vsn))/2
+let isw = abs(i(vip) - i(vin))/2
+let isc = $isc
+let ldp = db(icc/isc)
+let lcs = db(isw/icc)
+let lall = db(isw/isc)
+let iscu = isc*1e6
+let iccu = icc*1e6
+let iswu = isw*1e6
+echo "i_sc_ua = $&iscu  i_cc_ua = $&iccu  i_sw_ua = $&iswu (per 1 V differential EMF)"
+echo "split_dp_db = $&ldp"
+echo "split_cs_db = $&lcs"
+echo "split_db = $&lall"
+.endc
+.end

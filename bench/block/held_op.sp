@@ -1,0 +1,110 @@
+ulu-fold operating point of the core balanced and with an LO phase held (phase A): margins of every sink, switch and load
+* Design review DR3 and DR5: gp, gn driven through 25 ohm at the quad's gate bias +-0.3 V, as the cmfb bench does.
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/ulu_fold.spice
+.option method=gear reltol=1e-4
+xdut rfp rfn lop lon ifp ifn gp gn vc vc trim3 trim2 trim1 trim0 vdd vss ulu_fold_open
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vt3 trim3 0 {vdd}
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+rr1 rfp 0 25
+rr2 rfn 0 25
+rl1 lop 0 25
+rl2 lon 0 25
+vgp sgp 0 0.7
+vgn sgn 0 0.7
+rgp sgp gp 25
+rgn sgn gn 25
+rif ifp ifn 2k
+cifp ifp vss 0.5p
+cifn ifn vss 0.5p
+.control
+set num_threads=1
+op
+let vg = v(xdut.xcore.xquad.vbl)
+alter vgp dc = vg
+alter vgn dc = vg
+op
+let vg = v(xdut.xcore.xquad.vbl)
+let vga = vg + 0.3
+let vgb = vg - 0.3
+set vgh = "$&vga"
+set vgl = "$&vgb"
+set vg0 = "$&vg"
+set k = 0
+foreach state balanced phase_a
+if $k = 0
+alter vgp dc = $vg0
+alter vgn dc = $vg0
+else
+alter vgp dc = $vgh
+alter vgn dc = $vgl
+end
+set k = 1
+echo "== state $state"
+
+op
+let isup = -i(vsup)*1000
+echo "supply_ma = $&isup"
+foreach n gp gn xdut.xcore.xquad.csn ifp ifn vc xdut.igm xdut.iq xdut.il xdut.icm xdut.itrim xdut.xcore.dp xdut.xcore.xgm.s1 xdut.xcore.xgm.vbg xdut.xcore.xgm.gl xdut.xcore.xquad.csp xdut.xcore.xquad.vbl xdut.xcore.xquad.dq
+  let vv = v($n)
+  echo "v_$n = $&vv"
+end
+let id = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss]
+echo "gm.xm1: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xgm.xm3.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcore.xgm.xm3.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcore.xgm.xm3.nsg13_lv_nmos[vdss]
+echo "gm.xm3: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xgm.xmp1.nsg13_lv_pmos[ids]*1e6
+let vds = @n.xdut.xcore.xgm.xmp1.nsg13_lv_pmos[vds]
+let vdss = @n.xdut.xcore.xgm.xmp1.nsg13_lv_pmos[vdss]
+echo "gm.xmp1: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[vdss]
+echo "quad.xm5: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xquad.xm9.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcore.xquad.xm9.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcore.xquad.xm9.nsg13_lv_nmos[vdss]
+echo "quad.xm9: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xquad.xmqd.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcore.xquad.xmqd.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcore.xquad.xmqd.nsg13_lv_nmos[vdss]
+echo "quad.xmqd: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xquad.xmqca.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcore.xquad.xmqca.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcore.xquad.xmqca.nsg13_lv_nmos[vdss]
+echo "quad.xmqca: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xifl.xmf1.nsg13_lv_pmos[ids]*1e6
+let vds = @n.xdut.xcore.xifl.xmf1.nsg13_lv_pmos[vds]
+let vdss = @n.xdut.xcore.xifl.xmf1.nsg13_lv_pmos[vdss]
+echo "ifl.xmf1: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcore.xifl.xms1.nsg13_lv_pmos[ids]*1e6
+let vds = @n.xdut.xcore.xifl.xms1.nsg13_lv_pmos[vds]
+let vdss = @n.xdut.xcore.xifl.xms1.nsg13_lv_pmos[vdss]
+echo "ifl.xms1: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcmfb.xmc1.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcmfb.xmc1.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcmfb.xmc1.nsg13_lv_nmos[vdss]
+echo "cmfb.xmc1: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcmfb.xmc2.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcmfb.xmc2.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcmfb.xmc2.nsg13_lv_nmos[vdss]
+echo "cmfb.xmc2: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcmfb.xmc5.nsg13_lv_nmos[ids]*1e6
+let vds = @n.xdut.xcmfb.xmc5.nsg13_lv_nmos[vds]
+let vdss = @n.xdut.xcmfb.xmc5.nsg13_lv_nmos[vdss]
+echo "cmfb.xmc5: id_ua $&id vds $&vds vdsat $&vdss"
+let id = @n.xdut.xcmfb.xmc4.nsg13_lv_pmos[ids]*1e6
+let vds = @n.xdut.xcmfb.xmc4.nsg13_lv_pmos[vds]
+let vdss = @n.xdut.xcmfb.xmc4.nsg13_lv_pmos[vdss]
+echo "cmfb.xmc4: id_ua $&id vds $&vds vdsat $&vdss"
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+# Design failures
+
+Each failure met while building ulu-fold, with its cause and its fix. Figures are from the schematic
+(xschem netlists, no layout) at tt unless said, from `signoff sim signoff/ulu_fold.toml BENCH --corner tt`
+or the block benches under bench/block/.
+
+## 1. First cut gave 6.5 dB instead of at least 8 dB (mixer, tt)
+Cause: the RF current was lost before it reached the IF loads: the pair ran at 0.6 mA a side with
+about 25 ohm of degeneration, so Gm_half was low, and at 5.8 GHz part of the current went into the
+dp node (load PMOS and wiring) and the quad's common-source node instead of through Cc and the
+on-switch.
+Fix: 1.1 mA a side in the pair (80u/0.13, 16 fingers), degeneration down to about 5 ohm, load-gate
+tap resistors up to about 10 kohm, Cin 3 pF, Cc 36u x 36u, switches 32u/0.13. Gain at code 1000
+rose to 10.3 dB (mixer bench, tt).
+
+## 2. IF common mode dropped in the transient and with an LO phase held (mixer, cmfb)
+Cause: the quad sinks (L = 0.3 um) sat at the knee with Vds about 0.17 V, and the sink mirrors had
+diode fingers narrower than the output fingers, so narrow-width effects moved the ratio; the
+sink current then rose with the common-source node's ride-up and pulled the IF common mode
+below what the steered 15% of the load could restore.
+Fix: quad sinks L = 0.5 um with equal finger widths in diode and outputs, and a cascode on the
+sink diode made of a replica switch (MQC, gate at the LO bias), so that the diode sees the sink's
+Vds. IF common mode 0.72 V balanced, 0.57 V with a phase held (cmfb bench, tt).
+
+## 3. gm sink current 0.91 mA instead of 1.08 mA a side (core_op, tt)
+Cause: the gm sink diode sat at its Vgs while the sinks saw only the source voltage of the pair;
+the Vds difference moved the current by 16%.
+Fix: a replica of the pair device (MRC, gate at the RF gate bias) in series with the diode, so the
+diode's drain sits where the sinks' drains sit. 1.10 mA a side at code 1000.
+
+## 4. Bias: il did not track iq, and the reference moved with the supply (bias_op, all corners)
+Cause: il first came from the constant-gm outputs (finding 1 of the second plan review), and the
+il mirror used a narrower finger than its diode; the beta multiplier's current moved several
+percent between 1.08 and 1.32 V.
+Fix: il from the same temperature-flat branch as iq with matched fingers (il/iq 0.97 to 0.98 at
+every corner), cascodes on the beta multiplier, and a compensation capacitor on the flat
+branch's loop.
+
+## 5. Trim block: two diodes where the gm block has one
+Cause: the trim block's output was first sized for a gm input of two diodes in parallel; the gm
+block has a single diode, so the ratio came out wrong.
+Fix: trim units sized against the single gm diode (igm = I_u (8 + code), I_u 5.625 uA);
+largest step 0.41 dB (trim_codes block bench, tt).
+
+## 6. Bench faults in ngspice control blocks
+Cause: `$var.suffix` is parsed as a vector suffix; a failed `meas` keeps its previous value; vectors
+of a plot are lost after `destroy`.
+Fix: braces around variable names, every meas result tested for failure before printing (a
+failed measure voids the figure), values copied into variables before a plot is destroyed.
+
+## 7. IF common mode collapsed at ss_cold with the LO on: 2.7 dB instead of 8 (mixer, trim, cmfb)
+Seen: the first all-corner sign-off run gave mixer.gain_db 2.75 dB and trim.gain_db 3.05 dB at ss_cold,
+and the cmfb bench found no crossover with an LO phase held at ss_hot, ss_cold and ff_cold (loop
+gain under 0 dB; IF common mode 0.21 V at ss_cold, 0.44 V at ss_hot).
+Cause, two parts (bench/block/held_op.sp at ss_cold): (a) the sink diode's cascode replica had its
+gate at the LO bias, so with the LO on (or a phase held) the quad's source nodes rode up about
+0.2 V while the diode's drain did not; the sinks' channel-length modulation then took 11% more
+current (669 against 604 uA at tt); (b) the CMFB tail came from the constant-gm icm, which at
+ss_cold fell to about 5.5 uA, so the steered loads (9 x the amplifier's branch) could add at most
+about 100 uA a side, less than the sinks then took beyond the fixed loads.
+Fix: the replica switch split in two halves with gates on gp and gn, so the diode's drain follows
+the source nodes in every LO state (sink 602 uA balanced and 602 uA held at ss_cold); icm taken
+from the temperature-flat branch (11.5 uA), so the steering range follows the sinks it balances.
+After the fix: mixer.gain_db 8.99 dB at ss_cold, IF common mode 0.636 V in the transient;
+cmfb.pm_deg 87.1 (tt), 123.3 (ss_hot), 86.1 (ss_cold), 69.2 deg (ff_cold), every state measured.
