@@ -49,7 +49,7 @@ C {lab_pin.sym} 660 410 0 1 {name=l118 lab=s1}
 C {lab_pin.sym} 620 440 0 0 {name=l119 lab=igm}
 C {lab_pin.sym} 660 470 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l121 lab=vss}
-T {M3: sink, 12 fingers of 5 um, 1.08 mA at code 1000; Vdsat about 0.12 V, so Vds of 0.2 V keeps it saturated; L=0.3u for r_o} 700 420 0 0 0.2 0.2 {}
+T {M3: sink, 12 fingers of 5 um, 12 x igm: 1.02 mA at 0101 (tt trim), 1.2 mA at 1000; L=0.3u for r_o. Model vdsat 0.21 V at 1.23 mA, Vds 0.225 V at tt (make op); in triode at ss_cold (pending dr5_sink_headroom)} 700 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=M4 w=60u l=0.3u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l122 lab=s2}
 C {lab_pin.sym} 1260 440 0 0 {name=l123 lab=igm}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l126 lab=dg}
 C {lab_pin.sym} -20 660 0 0 {name=l127 lab=igm}
 C {lab_pin.sym} 20 690 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l129 lab=vss}
-T {MND: sink replica: one 5 um finger of a sink, so 90 uA of igm at code 1000 gives 1.08 mA a sink (ratio 12)} 60 640 0 0 0.2 0.2 {}
+T {MND: sink replica: one 5 um finger of a sink, so igm gives 12 x igm a sink: 1.2 mA at code 1000 (100 uA), 1.02 mA at 0101 (85 uA)} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MRC w=6.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l130 lab=igm}
 C {lab_pin.sym} 620 660 0 0 {name=l131 lab=vbg}

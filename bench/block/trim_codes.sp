@@ -15,8 +15,9 @@ trim_codes: trim block, igm over the 16 codes, steps in dB, output compliance
 * Trim pins: bench sources at 0 or vsup through 1 kohm. Every figure is the last point of a
 * transient (not an operating point, which can fall back silently), checked to have reached its
 * end and settled to 1e-4; otherwise the figure is not printed and a `fail_*` line says why.
-* step_db_CODE = 8 log10(igm(CODE) / igm(CODE - 1)): the gain step, as the transconductor's gain
-* goes about as igm^0.4 (20 log10 of I^0.4 = 8 log10 I). ratio_CODE = igm / I_u, I_u = 5.625 uA;
+* step_db_CODE = 12.6 log10(igm(CODE) / igm(CODE - 1)): the gain step, as the whole mixer's gain
+* goes about as igm^0.63 (the first cut's gain-versus-code sweep at tt gave 6.59 to 11.96 dB over
+* igm of 8 to 23 units; 20 log10 of I^0.63 = 12.6 log10 I). ratio_CODE = igm / I_u, I_u = 5 uA;
 * vnode_CODE the load node. Power: the supply of xb at code 1000 (diode branch plus legs).
 
 .param vsup={vdd} b3=1 b2=0 b1=0 b0=0 vforce=0.45
@@ -97,7 +98,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set fails = 1
     else
       let igm_ua = ib*1e6
-      let ratio = ib/5.625e-6
+      let ratio = ib/5e-6
       let vnode = v(sb)[n-1]
       let stack_ua = ia*1e6
       let stack_v = v(sa)[n-1]
@@ -107,8 +108,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       echo "stack_igm_ua_$cs = $&stack_ua"
       echo "stack_vnode_$cs = $&stack_v"
       if $prevok = 1
-        let step = 8*log10(ib/$ibprev)
-        let stepa = 8*log10(ia/$iaprev)
+        let step = 12.6*log10(ib/$ibprev)
+        let stepa = 12.6*log10(ia/$iaprev)
         echo "step_db_$cs = $&step"
         echo "stack_step_db_$cs = $&stepa"
         if step > $maxstep

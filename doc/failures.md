@@ -39,8 +39,8 @@ branch's loop.
 ## 5. Trim block: two diodes where the gm block has one
 Cause: the trim block's output was first sized for a gm input of two diodes in parallel; the gm
 block has a single diode, so the ratio came out wrong.
-Fix: trim units sized against the single gm diode (igm = I_u (8 + code), I_u 5.625 uA);
-largest step 0.41 dB (trim_codes block bench, tt).
+Fix: trim units sized against the single gm diode (first igm = I_u (8 + code), I_u 5.625 uA;
+now I_u (12 + code), I_u 5 uA, see entry 8).
 
 ## 6. Bench faults in ngspice control blocks
 Cause: `$var.suffix` is parsed as a vector suffix; a failed `meas` keeps its previous value; vectors
@@ -63,3 +63,16 @@ the source nodes in every LO state (sink 602 uA balanced and 602 uA held at ss_c
 from the temperature-flat branch (11.5 uA), so the steering range follows the sinks it balances.
 After the fix: mixer.gain_db 8.99 dB at ss_cold, IF common mode 0.636 V in the transient;
 cmfb.pm_deg 87.1 (tt), 123.3 (ss_hot), 86.1 (ss_cold), 69.2 deg (ff_cold), every state measured.
+
+## 8. Largest trim step 0.64 dB against the 0.45 dB budget (trim, tt)
+Seen: the first gain-versus-code sweep (`make sweep CORNER=tt`, igm = I_u (8 + code)) gave 6.59 dB at
+0000 and 7.23 dB at 0001, a 0.64 dB step.
+Cause: the plan took the gain to go as igm^0.4 (8 log10 of the current ratio), which gives
+0.41 dB for 8 to 9 units; the sweep's ends (6.59 dB at 8 units, 11.96 dB at 23 units) give an
+exponent of 0.63: the pair runs near moderate inversion, and a larger current also lowers the
+common-source node's share of the RF current.
+Fix: base leg of 12 units and I_u = 5 uA (20 uA / 4, each unit equal to an input-diode finger),
+so igm = I_u (12 + code) and the largest step is 12.6 log10(13/12) = 0.44 dB. The sweep after the
+fix: 8.17 dB at 0000 to 12.16 dB at 1111, largest step 0.43 dB (0000 to 0001), the tt 10 dB point
+at 0101 (9.99 dB); trimmed codes 0101 (tt), 0110 (ss), 0011 (ff), all inside the range
+(sign-off run of 2026-12-24).
