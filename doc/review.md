@@ -16,4 +16,4 @@ The second review's cases are in doc/design_review.rst.
 | DR6 CMFB margin | cmfb bench, every corner, every LO state | worst state 87.0 (tt), 123.3 (ss_hot), 86.0 (ss_cold), 69.1 deg (ff_cold) against 55 deg | fixed; the loop gain at ss_hot is low (`cmfb_ss_hot_error`) |
 | DR7 early-stopped transient accepted | tests/rawfile.test and tests/measure.test: a well-formed raw file that ends early and a truncated one (must fail), a coarse step (refused), a log with 'timestep too small' (refused), a sine of known amplitude on an even and a variable step | `tclsh tests/all.tcl` | fixed |
 | DR8 search and hold conditions coincide | tests/trim.test (header rewrite of .temp and vdd, refusals on a missing, doubled or option-set line); the trim bench prints search_temp_c, search_vdd_v, hold_temp_c, hold_vdd_v | ss_hot: search 27 C / 1.2 V, hold 85 C / 1.08 V, code 0110 and gain_trimmed 9.908 dB as at ss_cold (hold -40 C / 1.08 V); gain_db 8.983 dB (ss_hot) against 9.014 dB (ss_cold) | fixed |
-| DR9 CI time | `.ci/run` prints each bench's run time (`.ci/bench_times.py`) | whole-mixer transient (mixer bench) 10 to 13 s a corner; longest trim run 15 to 18 s; against 30 s schematic | fixed for the schematic; the extracted budget (60 s) waits for the layout |
+| DR9 CI time | `.ci/run` prints each bench's run time (`.ci/bench_times.py`) | clean-clone `.ci/run` of 2026-12-24 (8 cores): whole-mixer transient (mixer bench) 6.3 to 9.9 s a corner, longest single trim run 10.0 s, against 30 s schematic; whole CI 114 s | fixed for the schematic; the extracted budget (60 s) waits for the layout |
