@@ -16,7 +16,7 @@ three times its share.
 
 Fixed. il (and icm, the CMFB tail) now come from the same temperature-flat branch as iq,
 with matched fingers in the mirrors; only the gm bias and the start-up remain constant-gm.
-Shown by ``make block B=bias_op CORNER=<corner>`` at every sign-off corner: il/iq 0.97 to
+Shown by ``make block B=bias_op CORNER=<corner>`` (schematic) at every sign-off corner: il/iq 0.97 to
 0.98. The remaining il/iq error, 2 to 3%, is well inside the steered 15%: the cmfb bench
 (``signoff sim signoff/ulu_fold.toml cmfb --corner <corner>``) finds a crossover and a phase
 margin in every LO state at tt, ss_hot, ss_cold and ff_cold, and the mixer bench holds the

@@ -30,6 +30,8 @@
 #   measure::amplitudes T X FREQS T0 T1 ?-fmax F? ?-maxstep S? -> one amplitude per frequency
 #   measure::mean T X T0 T1 -fmax F ?-maxstep S?            -> mean over the window
 #   measure::minimum T X T0 T1              -> lowest value over the window
+#   measure::read_text PATH WHAT            -> a file's text; a missing file is refused
+#   measure::failure_line TEXT              -> a log's first line telling of a failed run, or ""
 #   measure::check_log LOG ?RAWNAME ...?    -> refuses a failed run
 #   measure::temperatures LOG               -> the temperatures the log says it simulated at
 #   measure::mixer_figures RAWPATH          -> dict: gain_db power_mw if_mv rf_mv if_v rf_v
@@ -256,22 +258,36 @@ proc measure::minimum {t x t0 t1} {
     return $low
 }
 
-proc measure::check_log {log args} {
-    if {![file exists $log]} {
-        Refuse "no simulator log $log"
+# The whole text of a file; a missing one is refused, naming what it was to be.
+proc measure::read_text {path what} {
+    if {![file isfile $path]} {
+        Refuse "no $what $path"
     }
-    set fh [open $log r]
+    set fh [open $path r]
     set text [read $fh]
     close $fh
+    return $text
+}
+
+# The first line of a simulator log that tells of a failed run, or "" for none.
+proc measure::failure_line {text} {
     foreach bad {{Timestep too small} {timestep too small} aborted Error error:} {
         set at [string first $bad $text]
         if {$at >= 0} {
             set s [string last "\n" $text $at]
             set e [string first "\n" $text $at]
             if {$e < 0} { set e [string length $text] }
-            set line [string trim [string range $text [expr {$s + 1}] [expr {$e - 1}]]]
-            Refuse "the log $log says '$line'"
+            return [string trim [string range $text [expr {$s + 1}] [expr {$e - 1}]]]
         }
+    }
+    return ""
+}
+
+proc measure::check_log {log args} {
+    set text [read_text $log "simulator log"]
+    set line [failure_line $text]
+    if {$line ne ""} {
+        Refuse "the log $log says '$line'"
     }
     if {[string first "Simulation executed" $text] < 0} {
         Refuse "the log $log does not say 'Simulation executed'"
@@ -290,9 +306,7 @@ proc measure::check_log {log args} {
 }
 
 proc measure::temperatures {log} {
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
+    set text [read_text $log "simulator log"]
     return [lmap {- temp} [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} $text] {
         set temp
     }]

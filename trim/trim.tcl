@@ -270,14 +270,8 @@ proc trim::simulate {ctx tag prf temp vdd code} {
         if {[lindex $ec 0] eq "CHILDSTATUS"} {
             set why ""
             catch {
-                set fh [open [file join $dir run.log] r]
-                foreach line [split [read $fh] "\n"] {
-                    if {[regexp -nocase {error|too small|aborted|interrupted} $line]} {
-                        set why ": [string trim $line]"
-                        break
-                    }
-                }
-                close $fh
+                set line [measure::failure_line [measure::read_text [file join $dir run.log] log]]
+                if {$line ne ""} { set why ": $line" }
             }
             Fail "ngspice exited [lindex $ec 2] in $dir$why (see run.log)"
         }
@@ -387,13 +381,7 @@ proc trim::Env {name} {
 }
 
 proc trim::Read {path what} {
-    if {![file isfile $path]} {
-        Fail "no $what file $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [measure::read_text $path "$what file"]
 }
 
 # Builds the run context from the options and, without -corner, signoff's environment.

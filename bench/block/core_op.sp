@@ -26,41 +26,12 @@ foreach n ifp ifn xdut.vcmfb xdut.xm.igm xdut.xm.iq xdut.xm.il xdut.xm.icm xdut.
   let vv = v($n)
   echo "v_$n = $&vv"
 end
-let id = @n.xdut.xm.xcore.xgm.xm1.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xgm.xm1.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xm.xcore.xgm.xm1.nsg13_lv_nmos[vdss]
-echo "gm.xm1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xgm.xm3.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xgm.xm3.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xm.xcore.xgm.xm3.nsg13_lv_nmos[vdss]
-echo "gm.xm3: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xgm.xmp1.nsg13_lv_pmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xgm.xmp1.nsg13_lv_pmos[vds]
-let vdss = @n.xdut.xm.xcore.xgm.xmp1.nsg13_lv_pmos[vdss]
-echo "gm.xmp1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xquad.xm5.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xquad.xm5.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xm.xcore.xquad.xm5.nsg13_lv_nmos[vdss]
-echo "quad.xm5: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xquad.xm9.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xquad.xm9.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xm.xcore.xquad.xm9.nsg13_lv_nmos[vdss]
-echo "quad.xm9: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xquad.xmqd.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xquad.xmqd.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xm.xcore.xquad.xmqd.nsg13_lv_nmos[vdss]
-echo "quad.xmqd: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xquad.xmqca.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xquad.xmqca.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xm.xcore.xquad.xmqca.nsg13_lv_nmos[vdss]
-echo "quad.xmqca: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xifl.xmf1.nsg13_lv_pmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xifl.xmf1.nsg13_lv_pmos[vds]
-let vdss = @n.xdut.xm.xcore.xifl.xmf1.nsg13_lv_pmos[vdss]
-echo "ifl.xmf1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xm.xcore.xifl.xms1.nsg13_lv_pmos[ids]*1e6
-let vds = @n.xdut.xm.xcore.xifl.xms1.nsg13_lv_pmos[vds]
-let vdss = @n.xdut.xm.xcore.xifl.xms1.nsg13_lv_pmos[vdss]
-echo "ifl.xms1: id_ua $&id vds $&vds vdsat $&vdss"
+* Each device: its drain current, Vds and the model's Vdsat (for a PMOS the model gives magnitudes).
+foreach d xcore.xgm.xm1.nsg13_lv_nmos xcore.xgm.xm3.nsg13_lv_nmos xcore.xgm.xmp1.nsg13_lv_pmos xcore.xquad.xm5.nsg13_lv_nmos xcore.xquad.xm9.nsg13_lv_nmos xcore.xquad.xmqd.nsg13_lv_nmos xcore.xquad.xmqca.nsg13_lv_nmos xcore.xifl.xmf1.nsg13_lv_pmos xcore.xifl.xms1.nsg13_lv_pmos
+  let id = @n.xdut.xm.{$d}[ids]*1e6
+  let vds = @n.xdut.xm.{$d}[vds]
+  let vdss = @n.xdut.xm.{$d}[vdss]
+  echo "{$d}: id_ua $&id vds $&vds vdsat $&vdss"
+end
 .endc
 .end

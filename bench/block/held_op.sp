@@ -53,58 +53,13 @@ foreach n gp gn xdut.xcore.xquad.csn ifp ifn vc xdut.igm xdut.iq xdut.il xdut.ic
   let vv = v($n)
   echo "v_$n = $&vv"
 end
-let id = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss]
-echo "gm.xm1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xgm.xm3.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcore.xgm.xm3.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcore.xgm.xm3.nsg13_lv_nmos[vdss]
-echo "gm.xm3: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xgm.xmp1.nsg13_lv_pmos[ids]*1e6
-let vds = @n.xdut.xcore.xgm.xmp1.nsg13_lv_pmos[vds]
-let vdss = @n.xdut.xcore.xgm.xmp1.nsg13_lv_pmos[vdss]
-echo "gm.xmp1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[vdss]
-echo "quad.xm5: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xquad.xm9.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcore.xquad.xm9.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcore.xquad.xm9.nsg13_lv_nmos[vdss]
-echo "quad.xm9: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xquad.xmqd.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcore.xquad.xmqd.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcore.xquad.xmqd.nsg13_lv_nmos[vdss]
-echo "quad.xmqd: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xquad.xmqca.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcore.xquad.xmqca.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcore.xquad.xmqca.nsg13_lv_nmos[vdss]
-echo "quad.xmqca: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xifl.xmf1.nsg13_lv_pmos[ids]*1e6
-let vds = @n.xdut.xcore.xifl.xmf1.nsg13_lv_pmos[vds]
-let vdss = @n.xdut.xcore.xifl.xmf1.nsg13_lv_pmos[vdss]
-echo "ifl.xmf1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcore.xifl.xms1.nsg13_lv_pmos[ids]*1e6
-let vds = @n.xdut.xcore.xifl.xms1.nsg13_lv_pmos[vds]
-let vdss = @n.xdut.xcore.xifl.xms1.nsg13_lv_pmos[vdss]
-echo "ifl.xms1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcmfb.xmc1.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcmfb.xmc1.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcmfb.xmc1.nsg13_lv_nmos[vdss]
-echo "cmfb.xmc1: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcmfb.xmc2.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcmfb.xmc2.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcmfb.xmc2.nsg13_lv_nmos[vdss]
-echo "cmfb.xmc2: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcmfb.xmc5.nsg13_lv_nmos[ids]*1e6
-let vds = @n.xdut.xcmfb.xmc5.nsg13_lv_nmos[vds]
-let vdss = @n.xdut.xcmfb.xmc5.nsg13_lv_nmos[vdss]
-echo "cmfb.xmc5: id_ua $&id vds $&vds vdsat $&vdss"
-let id = @n.xdut.xcmfb.xmc4.nsg13_lv_pmos[ids]*1e6
-let vds = @n.xdut.xcmfb.xmc4.nsg13_lv_pmos[vds]
-let vdss = @n.xdut.xcmfb.xmc4.nsg13_lv_pmos[vdss]
-echo "cmfb.xmc4: id_ua $&id vds $&vds vdsat $&vdss"
+* Each device: its drain current, Vds and the model's Vdsat (for a PMOS the model gives magnitudes).
+foreach d xcore.xgm.xm1.nsg13_lv_nmos xcore.xgm.xm3.nsg13_lv_nmos xcore.xgm.xmp1.nsg13_lv_pmos xcore.xquad.xm5.nsg13_lv_nmos xcore.xquad.xm9.nsg13_lv_nmos xcore.xquad.xmqd.nsg13_lv_nmos xcore.xquad.xmqca.nsg13_lv_nmos xcore.xifl.xmf1.nsg13_lv_pmos xcore.xifl.xms1.nsg13_lv_pmos xcmfb.xmc1.nsg13_lv_nmos xcmfb.xmc2.nsg13_lv_nmos xcmfb.xmc5.nsg13_lv_nmos xcmfb.xmc4.nsg13_lv_pmos
+  let id = @n.xdut.{$d}[ids]*1e6
+  let vds = @n.xdut.{$d}[vds]
+  let vdss = @n.xdut.{$d}[vdss]
+  echo "{$d}: id_ua $&id vds $&vds vdsat $&vdss"
+end
 end
 .endc
 .end
