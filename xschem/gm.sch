@@ -12,14 +12,6 @@ C {iopin.sym} -200 -300 0 0 {name=p3 lab=dn}
 C {iopin.sym} -200 -280 0 0 {name=p4 lab=igm}
 C {iopin.sym} -200 -260 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -240 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin1 w=45u l=45u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l100 lab=rfp}
-C {lab_pin.sym} 0 30 0 1 {name=l101 lab=g1}
-T {Cin1: 1.9 pF input coupling; against about 0.12 pF of pair gate it keeps the input divider near 0.4 dB} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cin2 w=45u l=45u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 640 -30 0 1 {name=l102 lab=rfn}
-C {lab_pin.sym} 640 30 0 1 {name=l103 lab=g2}
-T {Cin2: as XCin1} 700 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=Rb1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 1 {name=l104 lab=g1}
 C {lab_pin.sym} 1280 30 0 1 {name=l105 lab=vbg}
@@ -156,3 +148,29 @@ C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=Cwg2 C=5f model=cparasitic spicep
 C {lab_pin.sym} 640 1950 0 1 {name=l184 lab=g2}
 C {lab_pin.sym} 640 2010 0 1 {name=l185 lab=vss}
 T {Cwg2: estimated wire load of the gate net} 700 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=Cin1a w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 970 0 1 {name=lcin10t lab=rfp}
+C {lab_pin.sym} 3000 1030 0 1 {name=lcin10b lab=g1}
+C {sg13g2_pr/cap_cmim.sym} 3320 1000 0 0 {name=Cin1b w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3320 970 0 1 {name=lcin11t lab=rfp}
+C {lab_pin.sym} 3320 1030 0 1 {name=lcin11b lab=g1}
+C {sg13g2_pr/cap_cmim.sym} 3640 1000 0 0 {name=Cin1c w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3640 970 0 1 {name=lcin12t lab=rfp}
+C {lab_pin.sym} 3640 1030 0 1 {name=lcin12b lab=g1}
+C {sg13g2_pr/cap_cmim.sym} 3960 1000 0 0 {name=Cin1d w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3960 970 0 1 {name=lcin13t lab=rfp}
+C {lab_pin.sym} 3960 1030 0 1 {name=lcin13b lab=g1}
+T {Cin1a..d: input coupling, four 22.5 um units (the generator draws 30 um at most); 3 pF against about 0.12 pF of pair gate} 3000 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1200 0 0 {name=Cin2a w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 1170 0 1 {name=lcin20t lab=rfn}
+C {lab_pin.sym} 3000 1230 0 1 {name=lcin20b lab=g2}
+C {sg13g2_pr/cap_cmim.sym} 3320 1200 0 0 {name=Cin2b w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3320 1170 0 1 {name=lcin21t lab=rfn}
+C {lab_pin.sym} 3320 1230 0 1 {name=lcin21b lab=g2}
+C {sg13g2_pr/cap_cmim.sym} 3640 1200 0 0 {name=Cin2c w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3640 1170 0 1 {name=lcin22t lab=rfn}
+C {lab_pin.sym} 3640 1230 0 1 {name=lcin22b lab=g2}
+C {sg13g2_pr/cap_cmim.sym} 3960 1200 0 0 {name=Cin2d w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3960 1170 0 1 {name=lcin23t lab=rfn}
+C {lab_pin.sym} 3960 1230 0 1 {name=lcin23b lab=g2}
+T {Cin2a..d: as Cin1a..d} 3000 1260 0 0 0.2 0.2 {}

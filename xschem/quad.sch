@@ -16,14 +16,6 @@ C {iopin.sym} -200 -220 0 0 {name=p7 lab=ifn}
 C {iopin.sym} -200 -200 0 0 {name=p8 lab=iq}
 C {iopin.sym} -200 -180 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -200 -160 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc1 w=36u l=36u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l100 lab=dp}
-C {lab_pin.sym} 0 30 0 1 {name=l101 lab=csp}
-T {Cc1: Cc 1.9 pF (13 ohm at 5.8 GHz); top plate on dp, bottom plate on the low-impedance source node} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cc2 w=36u l=36u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 640 -30 0 1 {name=l102 lab=dn}
-C {lab_pin.sym} 640 30 0 1 {name=l103 lab=csn}
-T {Cc2: as XCc1} 700 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l104 lab=ifp}
 C {lab_pin.sym} 1260 0 0 0 {name=l105 lab=gp}
@@ -148,3 +140,29 @@ C {lab_pin.sym} 2980 660 0 0 {name=l901 lab=gn}
 C {lab_pin.sym} 3020 690 0 1 {name=l902 lab=dq}
 C {lab_pin.sym} 3020 660 0 1 {name=l903 lab=vss}
 T {MQCB: as XMQCA, on gn} 3060 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=Cc1a w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 970 0 1 {name=lcc10t lab=dp}
+C {lab_pin.sym} 3000 1030 0 1 {name=lcc10b lab=csp}
+C {sg13g2_pr/cap_cmim.sym} 3320 1000 0 0 {name=Cc1b w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3320 970 0 1 {name=lcc11t lab=dp}
+C {lab_pin.sym} 3320 1030 0 1 {name=lcc11b lab=csp}
+C {sg13g2_pr/cap_cmim.sym} 3640 1000 0 0 {name=Cc1c w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3640 970 0 1 {name=lcc12t lab=dp}
+C {lab_pin.sym} 3640 1030 0 1 {name=lcc12b lab=csp}
+C {sg13g2_pr/cap_cmim.sym} 3960 1000 0 0 {name=Cc1d w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3960 970 0 1 {name=lcc13t lab=dp}
+C {lab_pin.sym} 3960 1030 0 1 {name=lcc13b lab=csp}
+T {Cc1a..d: Cc, four 18 um units, 1.9 pF (14 ohm at 5.8 GHz); top plate on dp, bottom plate on the low-impedance source node} 3000 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1200 0 0 {name=Cc2a w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 1170 0 1 {name=lcc20t lab=dn}
+C {lab_pin.sym} 3000 1230 0 1 {name=lcc20b lab=csn}
+C {sg13g2_pr/cap_cmim.sym} 3320 1200 0 0 {name=Cc2b w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3320 1170 0 1 {name=lcc21t lab=dn}
+C {lab_pin.sym} 3320 1230 0 1 {name=lcc21b lab=csn}
+C {sg13g2_pr/cap_cmim.sym} 3640 1200 0 0 {name=Cc2c w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3640 1170 0 1 {name=lcc22t lab=dn}
+C {lab_pin.sym} 3640 1230 0 1 {name=lcc22b lab=csn}
+C {sg13g2_pr/cap_cmim.sym} 3960 1200 0 0 {name=Cc2d w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3960 1170 0 1 {name=lcc23t lab=dn}
+C {lab_pin.sym} 3960 1230 0 1 {name=lcc23b lab=csn}
+T {Cc2a..d: as Cc1a..d} 3000 1260 0 0 0.2 0.2 {}
