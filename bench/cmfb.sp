@@ -1,11 +1,11 @@
 ulu-fold cmfb bench: IF common-mode loop gain by Tian's method, LO held balanced, in phase A and in phase B
-* The macro with its CMFB loop cut at the amplifier output (ulu_fold_open): a 0 V probe source vi from the
-* amplifier output (a) to the steered loads' gates (b), and a current probe ii into b. Two AC runs per
-* state: voltage injection (Tv = -v(a)/v(b)) and current injection (Ti = i(vi)/(1 - i(vi))); the loop gain
-* is T = (Tv Ti - 1)/(Tv + Ti + 2), and the margin is 180 deg plus the phase of T where |T| = 1.
-* LO held (design review DR3): the LO pins sit at zero through 25 ohm, and gp, gn are driven through
-* 25 ohm from bench sources at the quad's gate bias (read from an operating point) and +-0.3 V.
-* RF pins at zero through 25 ohm; IF pins loaded with 2 kohm differential and 0.5 pF each; code 1000.
+* The macro with its CMFB loop cut at vcmfb (ulu_fold_open): a 0 V probe source vi from the cmfb output (a)
+* to the load side (b), and a current probe ii into b. Two AC runs per state: voltage injection
+* (Tv = -v(a)/v(b)) and current injection (Ti = i(vi)/(1 - i(vi))); the loop gain is
+* T = (Tv Ti - 1)/(Tv + Ti + 2), and the margin is 180 deg plus the phase of T where |T| = 1.
+* The quad's gates are held through 25 ohm at their own bias (read from gp, gn with the bench drive opened)
+* and +-0.3 V. Only pins, gp, gn, the cut and the cmfb's own reference are read, so that the deck runs
+* unchanged on the extracted core.
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .option method=gear reltol=1e-4
@@ -31,23 +31,33 @@ vi b a dc 0 ac 1
 ii 0 b dc 0 ac 0
 .control
 set num_threads=1
-* gate bias of the quad: the replica node vbl, read twice so that no current flows in the gate resistors
+set bad = 0
+
+* quad gate bias
+alter rgp = 1e12
+alter rgn = 1e12
+set last = "$curplot"
 op
-let vg = v(xdut.xcore.xquad.vbl)
-alter vgp dc = vg
-alter vgn dc = vg
-op
-let vg = v(xdut.xcore.xquad.vbl)
-let vifcm = (v(ifp) + v(ifn))/2
-echo "cmfb_gate_bias_v = $&vg"
-echo "cmfb_if_cm_v = $&vifcm"
+strcmp same "$last" "$curplot"
+if $same = 0
+  echo "cmfb: gate bias operating point failed"
+  set bad = 1
+  let vg = 0.7
+else
+  let vg = (v(gp) + v(gn))/2
+  echo "cmfb_gate_bias_v = $&vg"
+end
+alter rgp = 25
+alter rgn = 25
 let vga = vg + 0.3
 let vgb = vg - 0.3
 set vg0 = "$&vg"
 set vgh = "$&vga"
 set vgl = "$&vgb"
+
 set pmw = 1000
-set bad = 0
+set t0w = 1000
+set errw = -1
 set k = 0
 foreach state balanced phase_a phase_b
   if $k = 0
@@ -62,45 +72,101 @@ foreach state balanced phase_a phase_b
     alter vgp dc = $vgl
     alter vgn dc = $vgh
   end
+  set ok = 1
+
+  * operating point and common-mode error
+  set last = "$curplot"
   op
-  let ifcm = (v(ifp) + v(ifn))/2
-  echo "if_cm_v_$state = $&ifcm"
-  alter vi ac = 1
-  alter ii ac = 0
-  ac dec 40 1meg 20g
-  let tv = -v(a)/v(b)
-  set pv = "$curplot"
-  alter vi ac = 0
-  alter ii ac = 1
-  ac dec 40 1meg 20g
-  let iv = i(vi)
-  let ti = iv/(1 - iv)
-  let tl = (ti*{$pv}.tv - 1)/(ti + {$pv}.tv + 2)
-  let tdb = db(tl)
-  let tph = 180/pi*cph(tl)
-  let t0db = tdb[0]
-  echo "t0_db_$state = $&t0db"
-  let fc = -1
-  meas ac fc when tdb=0 fall=1
-  if fc > 0
-    meas ac phc find tph at=fc
-    let pm = 180 + phc
-    let fcm = fc/1e6
-    echo "pm_deg_$state = $&pm"
-    echo "fc_mhz_$state = $&fcm"
-    let pmold = $pmw
-    if pm < pmold
-      set pmw = "$&pm"
-    end
+  strcmp same "$last" "$curplot"
+  if $same = 0
+    echo "cmfb: operating point failed in state $state: figures void"
+    set ok = 0
   else
-    echo "cmfb: no crossover in state $state: margin void"
+    let ifcm = (v(ifp) + v(ifn))/2
+    let err = 1000*abs(ifcm - v(xdut.xcmfb.ref))
+    echo "if_cm_v_$state = $&ifcm"
+    echo "cm_err_mv_$state = $&err"
+    let errold = $errw
+    if err > errold
+      set errw = "$&err"
+    end
+  end
+
+  * voltage injection
+  if $ok = 1
+    alter vi ac = 1
+    alter ii ac = 0
+    set last = "$curplot"
+    ac dec 20 10 20g
+    strcmp same "$last" "$curplot"
+    if $same = 0
+      echo "cmfb: voltage-injection run failed in state $state"
+      set ok = 0
+    else
+      let tv = -v(a)/v(b)
+      set pv = "$curplot"
+    end
+  end
+
+  * current injection, loop gain
+  if $ok = 1
+    alter vi ac = 0
+    alter ii ac = 1
+    set last = "$curplot"
+    ac dec 20 10 20g
+    strcmp same "$last" "$curplot"
+    if $same = 0
+      echo "cmfb: current-injection run failed in state $state"
+      set ok = 0
+    end
+  end
+  if $ok = 1
+    let iv = i(vi)
+    let ti = iv/(1 - iv)
+    let tl = (ti*{$pv}.tv - 1)/(ti + {$pv}.tv + 2)
+    let tdb = db(tl)
+    let tph = 180/pi*cph(tl)
+    let t0db = tdb[0]
+    echo "t0_db_$state = $&t0db"
+    let t0old = $t0w
+    if t0db < t0old
+      set t0w = "$&t0db"
+    end
+    let fc = -1
+    let phc = 1000
+    meas ac fc when tdb=0 fall=1
+    if fc > 0
+      meas ac phc find tph at=fc
+    end
+    if phc < 1000
+      let pm = 180 + phc
+      let fcm = fc/1e6
+      echo "pm_deg_$state = $&pm"
+      echo "fc_mhz_$state = $&fcm"
+      let pmold = $pmw
+      if pm < pmold
+        set pmw = "$&pm"
+      end
+    else
+      echo "cmfb: no crossover in state $state: margin void"
+      set ok = 0
+    end
+  end
+
+  if $ok = 0
     set bad = 1
   end
   let kn = $k + 1
   set k = "$&kn"
 end
-if $bad eq 0
+
+* worst state
+if $bad = 0
   echo "pm_deg = $pmw"
+  echo "t0_db = $t0w"
+  echo "cm_err_mv = $errw"
+else
+  echo "cmfb: a state failed: worst-case figures void"
 end
 .endc
 .end

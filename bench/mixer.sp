@@ -33,17 +33,13 @@ rl2 sl2 lon 25
 rif ifp ifn 2k
 cifp ifp vss 0.5p
 cifn ifn vss 0.5p
+* pins only: the core may be the flat extracted one, whose inner nets and devices are renamed
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
-+ @n.xdut.xm.xcore.xquad.xm5.nsg13_lv_nmos[ids] @n.xdut.xm.xcore.xquad.xm6.nsg13_lv_nmos[ids]
-+ @n.xdut.xm.xcore.xquad.xm7.nsg13_lv_nmos[ids] @n.xdut.xm.xcore.xquad.xm8.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
 * settle 15 ns, window 15 to 25 ns; largest step 5 ps, under 1/30 of the RF period
 tran 2p 25n 0 5p
-* quad-side currents: the current each common-source node passes up through its two switches
-let qcp = @n.xdut.xm.xcore.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xm.xcore.xquad.xm6.nsg13_lv_nmos[ids]
-let qcn = @n.xdut.xm.xcore.xquad.xm7.nsg13_lv_nmos[ids] + @n.xdut.xm.xcore.xquad.xm8.nsg13_lv_nmos[ids]
 set filetype=binary
-write mixer.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup) qcp qcn
+write mixer.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
 .endc
 .end

@@ -221,12 +221,6 @@ test trim-4.10 {a deck whose supply ignores {vdd} is refused at the hold} -const
     list $rc $out $err
 } -match glob -result {1 {} {trim: run05_hold30_code05: the supply reads 1.2000 V, the deck asked for 1.08 V*}}
 
-test trim-4.11 {a raw file without the quad-side currents is refused: no silent zero} -constraints ngspice -body {
-    set t [variant noquad {" qcp qcn" ""}]
-    lassign [run_tool trim/trim.tcl [standin_env tt [file join $::scratch noquad]] -template $t] rc out err
-    list $rc $out $err
-} -match glob -result {1 {} {trim: the -20 dBm hold run's raw file holds no v(qcp) and v(qcn)*}}
-
 test trim-4.12 {a deck that ngspice cannot read: exit non-zero, no figure} -constraints ngspice -body {
     set t [variant badsub {"standin_top code=" "no_such_cell code="}]
     lassign [run_tool trim/trim.tcl [standin_env tt [file join $::scratch badsub]] -template $t] rc out err
@@ -268,12 +262,12 @@ test trim-5.1 {ss_hot under signoff: search at 27 C and 1.2 V, hold at 85 C and 
         [near [dict get $f gain_db] [expect_gain 5 85 1.08] 0.05] \
         [expr {[dict get $f gain_20_db] < [dict get $f gain_db]}] \
         [near [dict get $f gain_change_db] [expr {[dict get $f gain_20_db] - [dict get $f gain_db]}] 0.002] \
-        [dict get $f power_mw] [near [dict get $f quad_min_ma] 0.5368 0.002] \
+        [dict get $f power_mw] \
         [dict get $f search_temp_c] [dict get $f search_vdd_v] \
         [dict get $f hold_temp_c] [dict get $f hold_vdd_v] \
         [regexp -line {^# code 0101} $out] \
         [lsort [lmap d [glob -directory $dir run*] {file tail $d}]]
-} -result {0 {} {code range_end gain_before_db gain_trimmed_db gain_db gain_20_db gain_change_db power_mw quad_min_ma search_temp_c search_vdd_v hold_temp_c hold_vdd_v runs} 5 0 6 1 1 1 1 1 2.916 1 27.00 1.2000 85.00 1.0800 1 {run01_search_code08 run02_search_code04 run03_search_code06 run04_search_code05 run05_hold30_code05 run06_hold20_code05}}
+} -result {0 {} {code range_end gain_before_db gain_trimmed_db gain_db gain_20_db gain_change_db power_mw search_temp_c search_vdd_v hold_temp_c hold_vdd_v runs} 5 0 6 1 1 1 1 1 2.916 27.00 1.2000 85.00 1.0800 1 {run01_search_code08 run02_search_code04 run03_search_code06 run04_search_code05 run05_hold30_code05 run06_hold20_code05}}
 
 test trim-5.2 {every deck of a call holds one .temp and one vdd line, with its run's values} -constraints {ngspice kit} -body {
     set dir [file join $::scratch e2e_ss_hot]

@@ -3,8 +3,7 @@
 #
 # Search: at 27 C and 1.2 V, RF -30 dBm, the MSB-first search of search.tcl on the IF
 # amplitude (target 10 dB over the RF pin amplitude of the same run). Hold: the found code at
-# the corner's supply and temperature, RF -30 dBm (gain, supply power) and -20 dBm (gain, lowest
-# quad-side current). Where the hold conditions are the search conditions (tt), the search's run
+# the corner's supply and temperature, RF -30 dBm (gain, supply power) and -20 dBm (gain). Where the hold conditions are the search conditions (tt), the search's run
 # of the code is the -30 dBm hold. At most 7 ngspice runs a call, each in its own subfolder.
 #
 # Every deck is: a title line, the header with its one `.temp` line and its one `.param vdd=`
@@ -26,7 +25,7 @@
 #   gain at every code:            tclsh trim/trim.tcl -sweep -corner C ?-seed S?
 #   either, also:                  -dir DIR  -template FILE  -netlist FILE
 # Prints `name = number` lines (code, range_end, gain_before_db, gain_trimmed_db, gain_db,
-# gain_20_db, gain_change_db, power_mw, quad_min_ma, search_temp_c, search_vdd_v, hold_temp_c,
+# gain_20_db, gain_change_db, power_mw, search_temp_c, search_vdd_v, hold_temp_c,
 # hold_vdd_v, runs) and `# code 0101`. Any failure: message on stderr, exit 1, no figure.
 #
 # Library API (errors carry the code {ULUFOLD REFUSED})
@@ -327,10 +326,6 @@ proc trim::run_trim {ctx} {
         set h30 [simulate $ctx hold30 $prf_low $htemp $hvdd $code]
     }
     set h20 [simulate $ctx hold20 $prf_high $htemp $hvdd $code]
-    if {![dict exists $h20 quad_min_ma]} {
-        Fail "the -20 dBm hold run's raw file holds no v(qcp) and v(qcn):\
-              the lowest quad-side current cannot be measured ([dict get $h20 dir])"
-    }
     variable runs
     set f {}
     lappend f code [Num $code %d]
@@ -341,7 +336,6 @@ proc trim::run_trim {ctx} {
     lappend f gain_20_db [Num [dict get $h20 gain_db] %.3f]
     lappend f gain_change_db [Num [expr {[dict get $h20 gain_db] - [dict get $h30 gain_db]}] %.3f]
     lappend f power_mw [Num [dict get $h30 power_mw] %.3f]
-    lappend f quad_min_ma [Num [dict get $h20 quad_min_ma] %.4f]
     lappend f search_temp_c [Num [dict get $trimmed temp_c] %.2f]
     lappend f search_vdd_v [Num [dict get $trimmed vdd_v] %.4f]
     lappend f hold_temp_c [Num [dict get $h30 temp_c] %.2f]

@@ -36,24 +36,24 @@ C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=Rs w=40u l=0.5u model=rppd body=vss spice
 C {lab_pin.sym} 0 410 0 1 {name=l116 lab=s1}
 C {lab_pin.sym} 0 470 0 1 {name=l117 lab=s2}
 T {Rs: about 10 ohm between the sinks: gm Rs/2 about 0.07; sets IIP3 near -3 dBm with 5 dB margin to -8 dBm} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M3 w=60u l=0.3u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M3 w=120u l=0.3u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l118 lab=s1}
 C {lab_pin.sym} 620 440 0 0 {name=l119 lab=igm}
 C {lab_pin.sym} 660 470 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l121 lab=vss}
-T {M3: sink, 12 fingers of 5 um, 12 x igm: 1.02 mA at 0101 (tt trim), 1.2 mA at 1000; L=0.3u for r_o. Model vdsat 0.21 V at 1.23 mA, Vds 0.225 V at tt (make op); in triode at ss_cold (pending dr5_sink_headroom)} 700 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=M4 w=60u l=0.3u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3: sink, 24 fingers of 5 um, 12 x igm: 1.2 mA at code 1000; wide for a low vdsat (0.17 V), so the column has room for the pair at 1.08 V; L=0.3u for r_o} 700 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=M4 w=120u l=0.3u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l122 lab=s2}
 C {lab_pin.sym} 1260 440 0 0 {name=l123 lab=igm}
 C {lab_pin.sym} 1300 470 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l125 lab=vss}
 T {M4: as XM3} 1340 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=10u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l126 lab=dg}
 C {lab_pin.sym} -20 660 0 0 {name=l127 lab=igm}
 C {lab_pin.sym} 20 690 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l129 lab=vss}
-T {MND: sink replica: one 5 um finger of a sink, so igm gives 12 x igm a sink: 1.2 mA at code 1000 (100 uA), 1.02 mA at 0101 (85 uA)} 60 640 0 0 0.2 0.2 {}
+T {MND: sink diode: two 5 um fingers of a sink, so the sink gets 12 x igm; two fingers halve its offset} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MRC w=6.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l130 lab=igm}
 C {lab_pin.sym} 620 660 0 0 {name=l131 lab=vbg}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l136 lab=b3}
 C {lab_pin.sym} -20 880 0 0 {name=l137 lab=igm}
 C {lab_pin.sym} 20 910 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l139 lab=vss}
-T {MN3: replica feed: sink/40, about 25 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
+T {MN3: replica feed: sink/80, 15 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MP3 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 850 0 1 {name=l140 lab=b3}
 C {lab_pin.sym} 620 880 0 0 {name=l141 lab=b3}
@@ -82,29 +82,27 @@ C {lab_pin.sym} 1260 880 0 0 {name=l145 lab=b3}
 C {lab_pin.sym} 1300 910 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 1300 880 0 1 {name=l147 lab=vdd}
 T {MP4: sources the replica stack's current} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l148 lab=vbg}
 C {lab_pin.sym} -20 1100 0 0 {name=l149 lab=vbg}
 C {lab_pin.sym} 20 1130 0 1 {name=l150 lab=x}
 C {lab_pin.sym} 20 1100 0 1 {name=l151 lab=vss}
-T {MR1: replica of one pair device at its current density (pair/40)} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=MR2 w=0.4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 1 {name=l152 lab=x}
-C {lab_pin.sym} 620 1100 0 0 {name=l153 lab=vbg}
-C {lab_pin.sym} 660 1130 0 1 {name=l154 lab=vss}
-C {lab_pin.sym} 660 1100 0 1 {name=l155 lab=vss}
-T {MR2: low-voltage replica of the sink: its gate at vbg puts x near 0.2 V, the sinks' Vds in the main stack} 700 1080 0 0 0.2 0.2 {}
+T {MR1: replica of one pair device at its current density (1 um at 15 uA)} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rx w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1070 0 1 {name=l152 lab=x}
+C {lab_pin.sym} 640 1130 0 1 {name=l154 lab=vss}
+T {Rx: 20 kohm under the replica: x = I_rep Rx follows the sinks' overdrive (constant-gm current through rppd), and the sinks sit at Vds = x} 700 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=Cbg w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l156 lab=vbg}
 C {lab_pin.sym} 1280 1130 0 1 {name=l157 lab=vss}
 T {Cbg: 0.6 pF decoupling of the gate bias} 1340 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=45u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l158 lab=dp}
 C {lab_pin.sym} -20 1320 0 0 {name=l159 lab=gl}
 C {lab_pin.sym} 20 1350 0 1 {name=l160 lab=vdd}
 C {lab_pin.sym} 20 1320 0 1 {name=l161 lab=vdd}
-T {MP1: load: no wider than 1.1 mA at |Vds| about 0.5 V needs; its drain is part of the 80 fF dp budget} 60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: load: 45 um, so it still passes 1.2 mA at ss and -40 C with the gate 0.2 V under the drain; its drain is part of the dp budget} 60 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=45u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1290 0 1 {name=l162 lab=dn}
 C {lab_pin.sym} 620 1320 0 0 {name=l163 lab=gl}
 C {lab_pin.sym} 660 1350 0 1 {name=l164 lab=vdd}
@@ -118,10 +116,10 @@ C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=Ra2 w=1u l=37u model=rppd body=vss spice
 C {lab_pin.sym} 0 1510 0 1 {name=l168 lab=dn}
 C {lab_pin.sym} 0 1570 0 1 {name=l169 lab=m}
 T {Ra2: as XRa1} 60 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1540 0 0 {name=Rt w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1540 0 0 {name=Rt w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1510 0 1 {name=l170 lab=m}
 C {lab_pin.sym} 640 1570 0 1 {name=l171 lab=gl}
-T {Rt: tap: 10 kohm under the midpoint, so |Vgs| - |Vds| of the loads is about 0.15 V} 700 1520 0 0 0.2 0.2 {}
+T {Rt: tap: 20 kohm under the midpoint at igm/10, so the loads run 0.2 V of |Vgs| over |Vds|} 700 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1540 0 0 {name=Cff w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1510 0 1 {name=l172 lab=m}
 C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=gl}
@@ -131,7 +129,7 @@ C {lab_pin.sym} 20 1730 0 1 {name=l174 lab=gl}
 C {lab_pin.sym} -20 1760 0 0 {name=l175 lab=igm}
 C {lab_pin.sym} 20 1790 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 20 1760 0 1 {name=l177 lab=vss}
-T {Mt: tap sink, about 15 uA, tracks the trimmed current} 60 1740 0 0 0.2 0.2 {}
+T {Mt: tap sink, igm/10, tracks the trimmed current} 60 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 1760 0 0 {name=Cwdp C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 640 1730 0 1 {name=l178 lab=dp}
 C {lab_pin.sym} 640 1790 0 1 {name=l179 lab=vss}

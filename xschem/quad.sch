@@ -40,24 +40,24 @@ C {lab_pin.sym} 1260 220 0 0 {name=l117 lab=gn}
 C {lab_pin.sym} 1300 250 0 1 {name=l118 lab=csn}
 C {lab_pin.sym} 1300 220 0 1 {name=l119 lab=vss}
 T {M8: as XM5} 1340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 w=60u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 w=36u l=0.2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l120 lab=csp}
 C {lab_pin.sym} -20 440 0 0 {name=l121 lab=iq}
 C {lab_pin.sym} 20 470 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l123 lab=vss}
-T {M9: sink 0.6 mA a side, 20 fingers of the diode's 3 um (ratio exact, no narrow-width error); flat in temperature (DR4); L=0.5u; its Vds moves with the LO, and the diode's cascode MQCA, MQCB moves with it} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M10 w=60u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M9: sink 0.6 mA a side, 12 fingers of 3 um, twenty times the diode; short and narrow to keep csp small (R1), flat in temperature (DR4); its Vds moves with the LO, and the diode's cascode MQCA, MQCB moves with it} 60 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M10 w=36u l=0.2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l124 lab=csn}
 C {lab_pin.sym} 620 440 0 0 {name=l125 lab=iq}
 C {lab_pin.sym} 660 470 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l127 lab=vss}
 T {M10: as XM9} 700 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MQD w=3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MQD w=1.8u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l128 lab=dq}
 C {lab_pin.sym} 1260 440 0 0 {name=l129 lab=iq}
 C {lab_pin.sym} 1300 470 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l131 lab=vss}
-T {MQD: sink replica (sink/20): 30 uA of iq gives 0.6 mA a sink; its Vds matches the sinks'} 1340 420 0 0 0.2 0.2 {}
+T {MQD: sink diode (sink/20): 30 uA of iq gives 0.6 mA a sink; its Vds matches the sinks'} 1340 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MQCA w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l132 lab=iq}
 C {lab_pin.sym} -20 660 0 0 {name=l133 lab=gp}
@@ -68,7 +68,7 @@ C {sg13g2_pr/cap_cmim.sym} 640 660 0 0 {name=Cbq w=20u l=20u model=cap_cmim m=1 
 C {lab_pin.sym} 640 630 0 1 {name=l136 lab=iq}
 C {lab_pin.sym} 640 690 0 1 {name=l137 lab=vss}
 T {Cbq: 0.6 pF: holds the sink gates against the 2 fLO ripple of csp} 700 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MQ3 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MQ3 w=0.9u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l138 lab=q3}
 C {lab_pin.sym} 1260 660 0 0 {name=l139 lab=iq}
 C {lab_pin.sym} 1300 690 0 1 {name=l140 lab=vss}
@@ -92,12 +92,10 @@ C {lab_pin.sym} 1260 880 0 0 {name=l151 lab=vbl}
 C {lab_pin.sym} 1300 910 0 1 {name=l152 lab=xq}
 C {lab_pin.sym} 1300 880 0 1 {name=l153 lab=vss}
 T {MQR1: replica of one switch at its balanced current density (switch/20)} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MQR2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l154 lab=xq}
-C {lab_pin.sym} -20 1100 0 0 {name=l155 lab=vbl}
-C {lab_pin.sym} 20 1130 0 1 {name=l156 lab=vss}
-C {lab_pin.sym} 20 1100 0 1 {name=l157 lab=vss}
-T {MQR2: low-voltage replica of the sink: puts the source node near 0.2 V} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rxq w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1070 0 1 {name=l154 lab=xq}
+C {lab_pin.sym} 0 1130 0 1 {name=l156 lab=vss}
+T {Rxq: 20 kohm under the switch replica: sets the source nodes, so the quad sinks' Vds, at I_rep Rxq} 60 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=Cbl w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1070 0 1 {name=l158 lab=vbl}
 C {lab_pin.sym} 640 1130 0 1 {name=l159 lab=vss}

@@ -1,0 +1,62 @@
+ulu-fold margins bench: least Vds over Vdsat of every sink and pair device, schematic, LO held balanced and in phase A
+* Device probes, so it runs on the schematic only (signoff/schematic.toml). Code 1001, a step over the
+* highest code the trim search reaches. RF pins at zero through 25 ohm, gp and gn held through 25 ohm.
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/ulu_fold.spice
+.option method=gear reltol=1e-4
+xdut rfp rfn lop lon ifp ifn gp gn vc vc trim3 trim2 trim1 trim0 vdd vss ulu_fold_open
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vt3 trim3 0 {vdd}
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 {vdd}
+rr1 rfp 0 25
+rr2 rfn 0 25
+rl1 lop 0 25
+rl2 lon 0 25
+vgp sgp 0 0.7
+vgn sgn 0 0.7
+rgp sgp gp 25
+rgn sgn gn 25
+rif ifp ifn 2k
+cifp ifp vss 0.5p
+cifn ifn vss 0.5p
+.control
+set num_threads=1
+* gate bias: the quad's own, read with the bench's gate resistors open
+alter rgp = 1e12
+alter rgn = 1e12
+op
+let vg = (v(gp) + v(gn))/2
+alter rgp = 25
+alter rgn = 25
+let vga = vg + 0.3
+let vgb = vg - 0.3
+set vgh = "$&vga"
+set vgl = "$&vgb"
+set vg0 = "$&vg"
+set least = 1000
+set k = 0
+foreach state balanced phase_a
+  if $k = 0
+    alter vgp dc = $vg0
+    alter vgn dc = $vg0
+  else
+    alter vgp dc = $vgh
+    alter vgn dc = $vgl
+  end
+  set k = 1
+  op
+  foreach d xgm.xm1 xgm.xm2 xgm.xm3 xgm.xm4 xquad.xm9 xquad.xm10
+    let mg = (@n.xdut.xcore.{$d}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$d}.nsg13_lv_nmos[vdss])*1000
+    echo "margin_mv_{$state}_{$d} = $&mg"
+    let lv = $least
+    if mg < lv
+      set least = "$&mg"
+    end
+  end
+end
+echo "margin_mv = $least"
+.endc
+.end
