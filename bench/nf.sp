@@ -60,16 +60,13 @@ let gcdb = 20*log10(gcv)
 echo "nf_gc_db = $&gcdb"
 set gcs = "$&gcv"
 destroy all
-* held phases: gate bias from an operating point, +-0.3 V
+* held phases: the gate bias +-0.3 V
+alter vr1 dc = 0
+* the quad's own gate bias, read with the gate drives still open
+op
+let vg = (v(gp) + v(gn))/2
 alter rgp = 25
 alter rgn = 25
-alter vr1 dc = 0
-op
-let vg = v(xdut.xcore.xquad.vbl)
-alter vgp dc = vg
-alter vgn dc = vg
-op
-let vg = v(xdut.xcore.xquad.vbl)
 let vga = vg + 0.3
 let vgb = vg - 0.3
 set vgh = "$&vga"

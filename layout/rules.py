@@ -19,7 +19,8 @@ MARGIN_CLIP_UM = 1.0
 NO_TIE_UM = 1.0e6
 
 BISECTION_UM = 0.005
-CIRCLE_POINTS = 128
+CIRCLE_POINTS = 256
+SHARP_CORNERS = 5
 
 LAYER_NAMES = ["Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PWell.block",
                "Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Metal4.drawing",
@@ -73,8 +74,10 @@ def read_rule_values(path):
 
 
 def read_top(path):
-    if not os.path.isfile(path):
+    if not os.path.exists(path):
         raise Failure(f"no such file: {path}")
+    if not os.path.isfile(path):
+        raise Failure(f"{path} is not a file")
     layout = db.Layout()
     try:
         layout.read(path)
@@ -114,11 +117,13 @@ class Shapes:
         return f"({point.x * self.layout.dbu:.3f}, {point.y * self.layout.dbu:.3f})"
 
 
-def circle(radius):
-    # Inscribed polygon, so the swept area never reaches past the true radius.
-    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
-                                round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
-                       for k in range(CIRCLE_POINTS)])
+def swept(pieces, radius):
+    # Grow every convex piece with sharp corners, then round each corner about its old vertex.
+    # That is the piece swept by a disc; Region.minkowski_sum gives the same but takes
+    # minutes on a core.
+    grown = pieces.sized(radius, SHARP_CORNERS)
+    grown.merged_semantics = False
+    return grown.rounded_corners(0, radius, CIRCLE_POINTS)
 
 
 def tie_distance(shapes, notes):
@@ -135,19 +140,24 @@ def tie_distance(shapes, notes):
         notes.append(f"N+ active outside NWell and no substrate tie at all; lub_worst_um is {NO_TIE_UM:g}")
         return NO_TIE_UM
 
-    # Bisect on the tie area swept by a disc
-    def uncovered(radius):
-        return nplus - ties.minkowski_sum(circle(radius))
+    # Double the reach until it covers every N+, then bisect
+    pieces = ties.decompose_convex_to_region()
+    pieces.merged_semantics = False
 
-    reach = nplus.bbox() + ties.bbox()
-    low, high = 0, int(math.hypot(reach.width(), reach.height())) + 1
+    def uncovered(radius):
+        return nplus - swept(pieces, radius)
+
+    low, high = 0, shapes.dbu(1.0)
+    while not uncovered(high).is_empty():
+        low, high = high, 2 * high
     while high - low > shapes.dbu(BISECTION_UM):
         middle = (low + high) // 2
         if uncovered(middle).is_empty():
             high = middle
         else:
             low = middle
-    notes.append(f"N+ farthest from a tie is near {shapes.microns(uncovered(low).bbox().center())} um")
+    farthest = next(uncovered(low).each()).bbox().center()
+    notes.append(f"N+ farthest from a tie is near {shapes.microns(farthest)} um")
     return high * shapes.layout.dbu
 
 

@@ -1,6 +1,7 @@
 # Known answers of layout/rules.py on small layouts, each side of every bound
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -12,6 +13,7 @@ SCRIPT = os.path.join(ROOT, "layout", "rules.py")
 
 # GDS numbers typed in from the layer table, independent of the script's reading of the kit
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+NSD_BLOCK, PWELL_BLOCK = (7, 21), (46, 21)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 TOPMETAL1, TOPMETAL2, IND = (126, 0), (134, 0), (27, 0)
 
@@ -23,13 +25,16 @@ folder = tempfile.mkdtemp(prefix="rules_test.")
 results = []
 
 
-# Layouts
-def write(name, boxes, cells=("core",)):
+# Layouts: boxes (layer, x1, y1, x2, y2) or polygons (layer, points), in um
+def write(name, shapes, cells=("core",)):
     layout = db.Layout()
     layout.dbu = 0.001
     made = [layout.create_cell(cell) for cell in cells]
-    for layer, x1, y1, x2, y2 in boxes:
-        made[0].shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    for layer, *shape in shapes:
+        if len(shape) == 1:
+            made[0].shapes(layout.layer(*layer)).insert(db.DPolygon([db.DPoint(x, y) for x, y in shape[0]]))
+        else:
+            made[0].shapes(layout.layer(*layer)).insert(db.DBox(*shape))
     path = os.path.join(folder, name + ".gds")
     layout.write(path)
     return path
@@ -92,6 +97,8 @@ def failure_case(name, path, *extra, environment=None):
 lub_case("lub tie at 19 um", nplus(0, 0, 1, 1) + tie(19, 0, 20, 1), 19.0)
 lub_case("lub tie at 21 um", nplus(0, 0, 1, 1) + tie(21, 0, 22, 1), 21.0)
 lub_case("lub diagonal tie, Euclidean 19.80 um", nplus(0, 0, 1, 1) + tie(14, 14, 15, 15), 19.799)
+diamond = [(19.5, 0.5), (20.5, 1.5), (21.5, 0.5), (20.5, -0.5)]
+lub_case("lub diamond tie, 45-degree edges", nplus(0, 0, 1, 1) + [(ACTIV, diamond), (PSD, diamond)], 19.506)
 lub_case("lub worst point inside a strip between two ties",
          nplus(0, 0, 38, 1) + tie(-1, 0, 0, 1) + tie(38, 0, 39, 1), 19.0)
 lub_case("lub N+ in the middle of a tie ring",
@@ -101,6 +108,9 @@ lub_case("lub P+ inside NWell is no tie",
          nplus(0, 0, 1, 1) + tie(2, 0, 3, 1) + [(NWELL, 1.5, -1, 4, 2)] + tie(21, 0, 22, 1), 21.0)
 lub_case("lub N+ inside NWell is no N+", nplus(0, 0, 1, 1) + [(NWELL, -1, -1, 2, 2)], 0.0, 0.0)
 lub_case("lub no N+ at all", [(METAL[1], 0, 0, 1, 1)], 0.0, 0.0)
+lub_case("lub Activ under nSD block is no N+", nplus(0, 0, 1, 1) + [(NSD_BLOCK, -1, -1, 2, 2)], 0.0, 0.0)
+lub_case("lub N+ under PWell block is not in the substrate",
+         nplus(0, 0, 1, 1) + [(PWELL_BLOCK, -1, -1, 2, 2)] + nplus(0, 5, 1, 6) + tie(21, 5, 22, 6), 21.0)
 
 code, figures, text = run(write("lub N+ without a tie", nplus(0, 0, 1, 1)))
 value = figures.get("lub_worst_um")
@@ -178,6 +188,7 @@ with open(netlist, "w") as handle:
     handle.write("* cells\n.subckt gm vdd vss\n.ends gm\n")
 failure_case("netlist without the top cell", whole, "--netlist", netlist)
 
+shutil.rmtree(folder)
 passed = sum(results)
 print(f"{passed} passed, {len(results) - passed} failed")
 sys.exit(0 if passed == len(results) else 1)

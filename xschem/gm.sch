@@ -36,24 +36,24 @@ C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=Rs w=40u l=0.5u model=rppd body=vss spice
 C {lab_pin.sym} 0 410 0 1 {name=l116 lab=s1}
 C {lab_pin.sym} 0 470 0 1 {name=l117 lab=s2}
 T {Rs: about 10 ohm between the sinks: gm Rs/2 about 0.07; sets IIP3 near -3 dBm with 5 dB margin to -8 dBm} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M3 w=120u l=0.3u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M3 w=480u l=0.6u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l118 lab=s1}
 C {lab_pin.sym} 620 440 0 0 {name=l119 lab=igm}
 C {lab_pin.sym} 660 470 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l121 lab=vss}
-T {M3: sink, 24 fingers of 5 um, 12 x igm: 1.2 mA at code 1000; wide for a low vdsat (0.17 V), so the column has room for the pair at 1.08 V; L=0.3u for r_o} 700 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=M4 w=120u l=0.3u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3: sink, 48 fingers of 5 um, 12 x igm: 1.2 mA at code 1000; wide for a low vdsat (0.13 V), so the column has room for the pair at 1.08 V; L=0.3u for r_o} 700 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=M4 w=480u l=0.6u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l122 lab=s2}
 C {lab_pin.sym} 1260 440 0 0 {name=l123 lab=igm}
 C {lab_pin.sym} 1300 470 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l125 lab=vss}
 T {M4: as XM3} 1340 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=10u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=40u l=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l126 lab=dg}
 C {lab_pin.sym} -20 660 0 0 {name=l127 lab=igm}
 C {lab_pin.sym} 20 690 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l129 lab=vss}
-T {MND: sink diode: two 5 um fingers of a sink, so the sink gets 12 x igm; two fingers halve its offset} 60 640 0 0 0.2 0.2 {}
+T {MND: sink diode: four 5 um fingers, so the sink gets 12 x igm; large enough that mismatch moves the sink current about 1%} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MRC w=6.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l130 lab=igm}
 C {lab_pin.sym} 620 660 0 0 {name=l131 lab=vbg}
@@ -64,12 +64,12 @@ C {sg13g2_pr/cap_cmim.sym} 1280 660 0 0 {name=Cbn w=20u l=20u model=cap_cmim m=1
 C {lab_pin.sym} 1280 630 0 1 {name=l134 lab=igm}
 C {lab_pin.sym} 1280 690 0 1 {name=l135 lab=vss}
 T {Cbn: 0.6 pF: keeps LO and RF ripple coupled through the sinks' Cgd off the sink gates} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN3 w=1.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN3 w=6u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l136 lab=b3}
 C {lab_pin.sym} -20 880 0 0 {name=l137 lab=igm}
 C {lab_pin.sym} 20 910 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l139 lab=vss}
-T {MN3: replica feed: sink/80, 15 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
+T {MN3: replica feed: igm x 3/20, 15 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MP3 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 850 0 1 {name=l140 lab=b3}
 C {lab_pin.sym} 620 880 0 0 {name=l141 lab=b3}
@@ -88,10 +88,10 @@ C {lab_pin.sym} -20 1100 0 0 {name=l149 lab=vbg}
 C {lab_pin.sym} 20 1130 0 1 {name=l150 lab=x}
 C {lab_pin.sym} 20 1100 0 1 {name=l151 lab=vss}
 T {MR1: replica of one pair device at its current density (1 um at 15 uA)} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rx w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rx w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1070 0 1 {name=l152 lab=x}
 C {lab_pin.sym} 640 1130 0 1 {name=l154 lab=vss}
-T {Rx: 20 kohm under the replica: x = I_rep Rx follows the sinks' overdrive (constant-gm current through rppd), and the sinks sit at Vds = x} 700 1080 0 0 0.2 0.2 {}
+T {Rx: 18 kohm under the replica: x = I_rep Rx (about 0.27 V) follows the sinks' overdrive, since a constant-gm current runs through rppd, and the sinks sit at Vds = x} 700 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=Cbg w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l156 lab=vbg}
 C {lab_pin.sym} 1280 1130 0 1 {name=l157 lab=vss}
@@ -124,7 +124,7 @@ C {sg13g2_pr/cap_cmim.sym} 1280 1540 0 0 {name=Cff w=10u l=10u model=cap_cmim m=
 C {lab_pin.sym} 1280 1510 0 1 {name=l172 lab=m}
 C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=gl}
 T {Cff: 0.15 pF across the tap: the loads' gates follow the CM at high frequency (second pole of the CM loop moved out)} 1340 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=Mt w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=Mt w=4u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l174 lab=gl}
 C {lab_pin.sym} -20 1760 0 0 {name=l175 lab=igm}
 C {lab_pin.sym} 20 1790 0 1 {name=l176 lab=vss}

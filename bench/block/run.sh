@@ -3,7 +3,7 @@
 #   bash bench/block/run.sh BENCH CORNER
 # The run folder build/block/BENCH/CORNER gets the kit's OSDI lines in .spiceinit and a deck made of
 # the bench's title line, the corner's model and condition lines (the same corners as
-# signoff/ulu_fold.limits.toml), every netlist in build/xschem, then the rest of the bench with $ROOT
+# signoff/ulu_fold.limits.toml, and the crossings of `make crossings`), every netlist in build/xschem, then the rest of the bench with $ROOT
 # replaced by the project's root (as the sign-off command does), so that decks include spice/ themselves.
 set -euo pipefail
 bench=${1:?bench name}; corner=${2:-tt}
@@ -17,7 +17,11 @@ case $corner in
   ss_hot)  mos=ss; rc=wcs; vdd=1.08; temp=85 ;;
   ss_cold) mos=ss; rc=wcs; vdd=1.08; temp=-40 ;;
   ff_cold) mos=ff; rc=bcs; vdd=1.32; temp=-40 ;;
-  *) echo "unknown corner $corner (tt ss_hot ss_cold ff_cold)" >&2; exit 2 ;;
+  slow_cold)     mos=ss; rc=typ; vdd=1.08; temp=-40 ;;
+  fast_hot_low)  mos=ff; rc=typ; vdd=1.08; temp=85 ;;
+  ss_passive_bcs) mos=ss; rc=bcs; vdd=1.08; temp=27 ;;
+  ff_passive_wcs) mos=ff; rc=wcs; vdd=1.32; temp=27 ;;
+  *) echo "unknown corner $corner (tt ss_hot ss_cold ff_cold; crossings slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs)" >&2; exit 2 ;;
 esac
 dir=$root/build/block/$bench/$corner
 mkdir -p "$dir"
