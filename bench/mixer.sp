@@ -6,6 +6,7 @@ ulu-fold mixer bench: the whole macro converts 5.8 GHz RF at -30 dBm to 100 MHz,
 * and power from mixer.raw by a DFT over the coherent window 15 to 25 ns.
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
+.include $ROOT/spice/blocks.spice
 .param trim_code=8
 .param prf_dbm=-30
 .param arf={sqrt(8*50*1e-3*10**(prf_dbm/10))/2}

@@ -180,7 +180,7 @@ C {lab_pin.sym} 1640 1290 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1600 1320 0 0 {name=l84 lab=vq}
 C {lab_pin.sym} 1640 1350 0 1 {name=l85 lab=iq}
 C {lab_pin.sym} 1640 1320 0 1 {name=l86 lab=vdd}
-T {MIQ: iq = 6.5 I_flat = 30 uA; no cascode: the
+T {MIQ: iq = 13 I_flat = 60 uA; no cascode: the
 quad node reaches vdd - 0.3 V at 1.08 V} 1660 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1320 0 0 {name=MIL l=4u w=1u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 1290 0 1 {name=l87 lab=il}

@@ -71,15 +71,15 @@ C {lab_pin.sym} 20 910 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l139 lab=vss}
 T {MN3: replica feed: igm x 3/20, 15 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MP3 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 850 0 1 {name=l140 lab=b3}
+C {lab_pin.sym} 660 850 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 620 880 0 0 {name=l141 lab=b3}
-C {lab_pin.sym} 660 910 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 660 910 0 1 {name=l142 lab=b3}
 C {lab_pin.sym} 660 880 0 1 {name=l143 lab=vdd}
 T {MP3: PMOS diode of the replica feed} 700 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 880 0 0 {name=MP4 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 850 0 1 {name=l144 lab=vbg}
+C {lab_pin.sym} 1300 850 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 1260 880 0 0 {name=l145 lab=b3}
-C {lab_pin.sym} 1300 910 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 1300 910 0 1 {name=l146 lab=vbg}
 C {lab_pin.sym} 1300 880 0 1 {name=l147 lab=vdd}
 T {MP4: sources the replica stack's current} 1340 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -97,15 +97,15 @@ C {lab_pin.sym} 1280 1070 0 1 {name=l156 lab=vbg}
 C {lab_pin.sym} 1280 1130 0 1 {name=l157 lab=vss}
 T {Cbg: 0.6 pF decoupling of the gate bias} 1340 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=45u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l158 lab=dp}
+C {lab_pin.sym} 20 1290 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} -20 1320 0 0 {name=l159 lab=gl}
-C {lab_pin.sym} 20 1350 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 20 1350 0 1 {name=l160 lab=dp}
 C {lab_pin.sym} 20 1320 0 1 {name=l161 lab=vdd}
 T {MP1: load: 45 um, so it still passes 1.2 mA at ss and -40 C with the gate 0.2 V under the drain; its drain is part of the dp budget} 60 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=45u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1290 0 1 {name=l162 lab=dn}
+C {lab_pin.sym} 660 1290 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 620 1320 0 0 {name=l163 lab=gl}
-C {lab_pin.sym} 660 1350 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 660 1350 0 1 {name=l164 lab=dn}
 C {lab_pin.sym} 660 1320 0 1 {name=l165 lab=vdd}
 T {MP2: as XMP1} 700 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 1320 0 0 {name=Ra1 w=1u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
