@@ -175,12 +175,12 @@ C {lab_pin.sym} 1320 1320 0 1 {name=l82 lab=vss}
 T {MSK: one core unit, PTAT 2.5 uA out of x;
 ratio to R2 current set for a flat I_flat from
 -40 to 85 C} 1340 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1320 0 0 {name=MIQ l=2u w=2.5u ng=1 m=26 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1320 0 0 {name=MIQ l=2u w=2.5u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 1290 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1600 1320 0 0 {name=l84 lab=vq}
 C {lab_pin.sym} 1640 1350 0 1 {name=l85 lab=iq}
 C {lab_pin.sym} 1640 1320 0 1 {name=l86 lab=vdd}
-T {MIQ: iq = 13 I_flat = 60 uA; no cascode: the
+T {MIQ: iq = 12 I_flat = 55 uA, so the quad sinks take 0.6 mA a side; no cascode: the
 quad node reaches vdd - 0.3 V at 1.08 V} 1660 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1320 0 0 {name=MIL l=4u w=1u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 1290 0 1 {name=l87 lab=il}

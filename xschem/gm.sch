@@ -64,12 +64,12 @@ C {sg13g2_pr/cap_cmim.sym} 1280 660 0 0 {name=Cbn w=20u l=20u model=cap_cmim m=1
 C {lab_pin.sym} 1280 630 0 1 {name=l134 lab=igm}
 C {lab_pin.sym} 1280 690 0 1 {name=l135 lab=vss}
 T {Cbn: 0.6 pF: keeps LO and RF ripple coupled through the sinks' Cgd off the sink gates} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN3 w=6u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN3 w=3u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l136 lab=b3}
 C {lab_pin.sym} -20 880 0 0 {name=l137 lab=igm}
 C {lab_pin.sym} 20 910 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l139 lab=vss}
-T {MN3: replica feed: igm x 3/20, 15 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
+T {MN3: replica feed: igm x 3/40, 7.5 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MP3 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 850 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 620 880 0 0 {name=l141 lab=b3}
@@ -82,16 +82,16 @@ C {lab_pin.sym} 1260 880 0 0 {name=l145 lab=b3}
 C {lab_pin.sym} 1300 910 0 1 {name=l146 lab=vbg}
 C {lab_pin.sym} 1300 880 0 1 {name=l147 lab=vdd}
 T {MP4: sources the replica stack's current} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l148 lab=vbg}
 C {lab_pin.sym} -20 1100 0 0 {name=l149 lab=vbg}
 C {lab_pin.sym} 20 1130 0 1 {name=l150 lab=x}
 C {lab_pin.sym} 20 1100 0 1 {name=l151 lab=vss}
-T {MR1: replica of one pair device at its current density (1 um at 15 uA)} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rx w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MR1: replica of one pair device at its current density (0.5 um at 7.5 uA)} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rx w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1070 0 1 {name=l152 lab=x}
 C {lab_pin.sym} 640 1130 0 1 {name=l154 lab=vss}
-T {Rx: 18 kohm under the replica: x = I_rep Rx (about 0.27 V) follows the sinks' overdrive, since a constant-gm current runs through rppd, and the sinks sit at Vds = x} 700 1080 0 0 0.2 0.2 {}
+T {Rx: 40 kohm under the replica: x = I_rep Rx (about 0.3 V) follows the sinks' overdrive, since a constant-gm current runs through rppd, and the sinks sit at Vds = x} 700 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=Cbg w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l156 lab=vbg}
 C {lab_pin.sym} 1280 1130 0 1 {name=l157 lab=vss}

@@ -68,12 +68,12 @@ C {sg13g2_pr/cap_cmim.sym} 640 660 0 0 {name=Cbq w=20u l=20u model=cap_cmim m=1 
 C {lab_pin.sym} 640 630 0 1 {name=l136 lab=iq}
 C {lab_pin.sym} 640 690 0 1 {name=l137 lab=vss}
 T {Cbq: 0.6 pF: holds the sink gates against the 2 fLO ripple of csp} 700 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MQ3 w=2.25u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MQ3 w=1.125u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l138 lab=q3}
 C {lab_pin.sym} 1260 660 0 0 {name=l139 lab=iq}
 C {lab_pin.sym} 1300 690 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 1300 660 0 1 {name=l141 lab=vss}
-T {MQ3: replica feed: diode/4, 15 uA} 1340 640 0 0 0.2 0.2 {}
+T {MQ3: replica feed: diode/8, 7.5 uA} 1340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MQP3 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l143 lab=q3}
@@ -86,16 +86,16 @@ C {lab_pin.sym} 620 880 0 0 {name=l147 lab=q3}
 C {lab_pin.sym} 660 910 0 1 {name=l148 lab=vbl}
 C {lab_pin.sym} 660 880 0 1 {name=l149 lab=vdd}
 T {MQP4: sources the replica stack's current} 700 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 880 0 0 {name=MQR1 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 880 0 0 {name=MQR1 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 850 0 1 {name=l150 lab=vbl}
 C {lab_pin.sym} 1260 880 0 0 {name=l151 lab=vbl}
 C {lab_pin.sym} 1300 910 0 1 {name=l152 lab=xq}
 C {lab_pin.sym} 1300 880 0 1 {name=l153 lab=vss}
-T {MQR1: replica of one switch at its balanced current density (switch/20)} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rxq w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MQR1: replica of one switch at its balanced current density (switch/40)} 1340 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rxq w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1070 0 1 {name=l154 lab=xq}
 C {lab_pin.sym} 0 1130 0 1 {name=l156 lab=vss}
-T {Rxq: 15 kohm under the switch replica: sets the source nodes, so the quad sinks' Vds, at I_rep Rxq (about 0.3 V)} 60 1080 0 0 0.2 0.2 {}
+T {Rxq: 30 kohm under the switch replica: sets the source nodes, so the quad sinks' Vds, at I_rep Rxq (about 0.3 V)} 60 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=Cbl w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1070 0 1 {name=l158 lab=vbl}
 C {lab_pin.sym} 640 1130 0 1 {name=l159 lab=vss}
