@@ -16,7 +16,7 @@ come from one branch that adds a PTAT core current and a Vgs/rppd current, flat 
 from -40 to 85 C. Units: NMOS W=1u L=4u and PMOS W=5u L=4u carry 2.5 uA in the core.
 Supply about 0.15 mA at tt.} -400 -700 0 0 0.3 0.3 {}
 T {Beta-multiplier core, cascoded: I_REF = 20 uA (tt, 27 C, 1.2 V), constant gm} -40 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP2 l=4u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP2 l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vp}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=vp}
@@ -24,27 +24,27 @@ C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vdd}
 T {MP2: core PMOS diode, 8 units of 2.5 uA; L=4u
 for matching; W/L 1.25 per unit keeps |Vgs|
 near 0.56 V so the NMOS cascode fits at 1.08 V} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 0 {name=MP1 l=4u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 0 {name=MP1 l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 70 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 300 100 0 0 {name=l6 lab=vp}
 C {lab_pin.sym} 340 130 0 1 {name=l7 lab=vn}
 C {lab_pin.sym} 340 100 0 1 {name=l8 lab=vdd}
 T {MP1: 1:1 with MP2, feeds the MN1 diode} 360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=MN1C l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=MN1C l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 70 0 1 {name=l9 lab=vn}
 C {lab_pin.sym} 620 100 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 660 130 0 1 {name=l11 lab=n1}
 C {lab_pin.sym} 660 100 0 1 {name=l12 lab=vss}
 T {MN1C: cascode of MN1 at vcn, same density as
 MN2C so MN1 and MN2 see like drains} 680 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MN1 l=4u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MN1 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 70 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 940 100 0 0 {name=l14 lab=vn}
 C {lab_pin.sym} 980 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 980 100 0 1 {name=l16 lab=vss}
 T {MN1: core diode (through MN1C), 8 units of 2.5
 uA, moderate inversion, Vgs about 0.46 V} 1000 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MN2C l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MN2C l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l17 lab=vp}
 C {lab_pin.sym} -20 360 0 0 {name=l18 lab=vcn}
 C {lab_pin.sym} 20 390 0 1 {name=l19 lab=n2}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 360 0 1 {name=l20 lab=vss}
 T {MN2C: holds MN2's drain at 0.32-0.41 V
 whatever vdd; without it the drain-induced
 shift moved I_REF 7% over 1.08-1.32 V} 40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 360 0 0 {name=MN2 l=4u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 360 0 0 {name=MN2 l=4u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 330 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 300 360 0 0 {name=l22 lab=vn}
 C {lab_pin.sym} 340 390 0 1 {name=l23 lab=ns}
@@ -94,20 +94,20 @@ C {lab_pin.sym} 960 1230 0 1 {name=l40 lab=vss}
 T {RE: about 26 kohm, PTAT drop about 32 mV at 27
 C} 1000 1240 0 0 0.2 0.2 {}
 T {Constant-gm output: itrim sink 20 uA (icm is taken from the flat branch)} 1260 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTR l=4u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTR l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l41 lab=ntr}
 C {lab_pin.sym} 1280 100 0 0 {name=l42 lab=vn}
 C {lab_pin.sym} 1320 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 100 0 1 {name=l44 lab=vss}
 T {MTR: itrim = 1 x MN1 = 20 uA, constant gm} 1340 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 100 0 0 {name=MTRC l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 100 0 0 {name=MTRC l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 70 0 1 {name=l45 lab=itrim}
 C {lab_pin.sym} 1600 100 0 0 {name=l46 lab=vcn}
 C {lab_pin.sym} 1640 130 0 1 {name=l47 lab=ntr}
 C {lab_pin.sym} 1640 100 0 1 {name=l48 lab=vss}
 T {MTRC: cascode like MN1C; the trim diode sits
 at vdd - 0.55 V, ample for 2 Vds} 1660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MCM l=2u w=2.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MCM l=2u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 70 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1920 100 0 0 {name=l50 lab=vq}
 C {lab_pin.sym} 1960 130 0 1 {name=l51 lab=icm}
@@ -139,14 +139,14 @@ C {lab_pin.sym} 2260 770 0 1 {name=l63 lab=yz}
 C {lab_pin.sym} 2260 830 0 1 {name=l64 lab=vss}
 T {CY: about 2.4 pF, dominant pole of the x-y-vq
 loop (crossover 5-10 MHz)} 2300 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1060 0 0 {name=MB l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1060 0 0 {name=MB l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1030 0 1 {name=l65 lab=vq}
 C {lab_pin.sym} 1280 1060 0 0 {name=l66 lab=y}
 C {lab_pin.sym} 1320 1090 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1320 1060 0 1 {name=l68 lab=vss}
 T {MB: carries I_flat = 5 uA; its gate y is the
 NMOS master for il} 1340 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1060 0 0 {name=MQD l=2u w=2.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1060 0 0 {name=MQD l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 1030 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1600 1060 0 0 {name=l70 lab=vq}
 C {lab_pin.sym} 1640 1090 0 1 {name=l71 lab=vq}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1640 1060 0 1 {name=l72 lab=vdd}
 T {MQD: PMOS diode of I_flat, master for iq;
 L=2u: at L=4u the 20 units of gate on vq cut
 the loop's phase margin to 35-43 deg} 1660 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1060 0 0 {name=MQX l=2u w=2.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1060 0 0 {name=MQX l=2u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 1030 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1920 1060 0 0 {name=l74 lab=vq}
 C {lab_pin.sym} 1960 1090 0 1 {name=l75 lab=x}
@@ -175,14 +175,14 @@ C {lab_pin.sym} 1320 1320 0 1 {name=l82 lab=vss}
 T {MSK: one core unit, PTAT 2.5 uA out of x;
 ratio to R2 current set for a flat I_flat from
 -40 to 85 C} 1340 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1320 0 0 {name=MIQ l=2u w=2.5u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1320 0 0 {name=MIQ l=2u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 1290 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1600 1320 0 0 {name=l84 lab=vq}
 C {lab_pin.sym} 1640 1350 0 1 {name=l85 lab=iq}
 C {lab_pin.sym} 1640 1320 0 1 {name=l86 lab=vdd}
 T {MIQ: iq = 12 I_flat = 55 uA, so the quad sinks take 0.6 mA a side; no cascode: the
 quad node reaches vdd - 0.3 V at 1.08 V} 1660 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1320 0 0 {name=MIL l=4u w=1u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1320 0 0 {name=MIL l=4u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 1290 0 1 {name=l87 lab=il}
 C {lab_pin.sym} 1920 1320 0 0 {name=l88 lab=y}
 C {lab_pin.sym} 1960 1350 0 1 {name=l89 lab=vss}
