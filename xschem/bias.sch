@@ -94,13 +94,13 @@ C {lab_pin.sym} 960 1230 0 1 {name=l40 lab=vss}
 T {RE: about 26 kohm, PTAT drop about 32 mV at 27
 C} 1000 1240 0 0 0.2 0.2 {}
 T {Constant-gm output: itrim sink 20 uA (icm is taken from the flat branch)} 1260 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTR l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTR l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l41 lab=ntr}
 C {lab_pin.sym} 1280 100 0 0 {name=l42 lab=vn}
 C {lab_pin.sym} 1320 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 100 0 1 {name=l44 lab=vss}
-T {MTR: itrim = 1 x MN1 = 20 uA, constant gm} 1340 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 100 0 0 {name=MTRC l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTR: itrim = MN1/2 = 10 uA, constant gm} 1340 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 100 0 0 {name=MTRC l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 70 0 1 {name=l45 lab=itrim}
 C {lab_pin.sym} 1600 100 0 0 {name=l46 lab=vcn}
 C {lab_pin.sym} 1640 130 0 1 {name=l47 lab=ntr}
@@ -175,14 +175,14 @@ C {lab_pin.sym} 1320 1320 0 1 {name=l82 lab=vss}
 T {MSK: one core unit, PTAT 2.5 uA out of x;
 ratio to R2 current set for a flat I_flat from
 -40 to 85 C} 1340 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1320 0 0 {name=MIQ l=2u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1320 0 0 {name=MIQ l=2u w=50u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 1290 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1600 1320 0 0 {name=l84 lab=vq}
 C {lab_pin.sym} 1640 1350 0 1 {name=l85 lab=iq}
 C {lab_pin.sym} 1640 1320 0 1 {name=l86 lab=vdd}
-T {MIQ: iq = 12 I_flat = 55 uA, so the quad sinks take 0.6 mA a side; no cascode: the
+T {MIQ: iq = 10 I_flat = 46 uA, so the quad sinks take 0.5 mA a side; no cascode: the
 quad node reaches vdd - 0.3 V at 1.08 V} 1660 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1320 0 0 {name=MIL l=4u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1320 0 0 {name=MIL l=4u w=11u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 1290 0 1 {name=l87 lab=il}
 C {lab_pin.sym} 1920 1320 0 0 {name=l88 lab=y}
 C {lab_pin.sym} 1960 1350 0 1 {name=l89 lab=vss}

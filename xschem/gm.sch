@@ -20,13 +20,13 @@ C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=Rb2 w=0.5u l=19u model=rppd body=vss spic
 C {lab_pin.sym} 0 190 0 1 {name=l106 lab=g2}
 C {lab_pin.sym} 0 250 0 1 {name=l107 lab=vbg}
 T {Rb2: as XRb1} 60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=M1 w=80u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=M1 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 190 0 1 {name=l108 lab=dp}
 C {lab_pin.sym} 620 220 0 0 {name=l109 lab=g1}
 C {lab_pin.sym} 660 250 0 1 {name=l110 lab=s1}
 C {lab_pin.sym} 660 220 0 1 {name=l111 lab=vss}
-T {M1: pair: 1.1 mA at 14 uA/um, gm about 13 mS (moderate inversion); 5 um fingers keep the dp drain small} 700 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 220 0 0 {name=M2 w=80u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: pair: 1.2 mA at 8.6 uA/um, near weak inversion for the most gm per mA; wider costs more dp capacitance than it gains} 700 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 220 0 0 {name=M2 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 190 0 1 {name=l112 lab=dn}
 C {lab_pin.sym} 1260 220 0 0 {name=l113 lab=g2}
 C {lab_pin.sym} 1300 250 0 1 {name=l114 lab=s2}
@@ -41,25 +41,25 @@ C {lab_pin.sym} 660 410 0 1 {name=l118 lab=s1}
 C {lab_pin.sym} 620 440 0 0 {name=l119 lab=igm}
 C {lab_pin.sym} 660 470 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l121 lab=vss}
-T {M3: sink, 48 fingers of 5 um, 12 x igm: 1.2 mA at code 1000; wide for a low vdsat (0.13 V), so the column has room for the pair at 1.08 V; L=0.3u for r_o} 700 420 0 0 0.2 0.2 {}
+T {M3: sink, 48 fingers of 10 um, 24 x igm: 1.2 mA at code 1000; wide for a low vdsat (0.13 V), so the column has room for the pair at 1.08 V; L=0.6u for matching and r_o} 700 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=M4 w=480u l=0.6u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l122 lab=s2}
 C {lab_pin.sym} 1260 440 0 0 {name=l123 lab=igm}
 C {lab_pin.sym} 1300 470 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l125 lab=vss}
 T {M4: as XM3} 1340 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=40u l=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MND w=20u l=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l126 lab=dg}
 C {lab_pin.sym} -20 660 0 0 {name=l127 lab=igm}
 C {lab_pin.sym} 20 690 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l129 lab=vss}
-T {MND: sink diode: four 5 um fingers, so the sink gets 12 x igm; large enough that mismatch moves the sink current about 1%} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MRC w=6.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MND: sink diode: two 10 um fingers, so the sink gets 24 x igm; L=0.6u holds the ratio to about 2% under mismatch} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MRC w=11.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l130 lab=igm}
 C {lab_pin.sym} 620 660 0 0 {name=l131 lab=vbg}
 C {lab_pin.sym} 660 690 0 1 {name=l132 lab=dg}
 C {lab_pin.sym} 660 660 0 1 {name=l133 lab=vss}
-T {MRC: pair replica at the pair's current density: holds dg at the sinks' Vds, so the mirror ratio holds at any code} 700 640 0 0 0.2 0.2 {}
+T {MRC: pair replica at the pair's current density (igm/24 of a sink): holds dg at the sinks' Vds, so the mirror ratio holds at any code} 700 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 660 0 0 {name=Cbn w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 630 0 1 {name=l134 lab=igm}
 C {lab_pin.sym} 1280 690 0 1 {name=l135 lab=vss}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l136 lab=b3}
 C {lab_pin.sym} -20 880 0 0 {name=l137 lab=igm}
 C {lab_pin.sym} 20 910 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l139 lab=vss}
-T {MN3: replica feed: igm x 3/40, 7.5 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
+T {MN3: replica feed: igm x 3/20, 7.5 uA into the PMOS mirror} 60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=MP3 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 850 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 620 880 0 0 {name=l141 lab=b3}
@@ -82,27 +82,27 @@ C {lab_pin.sym} 1260 880 0 0 {name=l145 lab=b3}
 C {lab_pin.sym} 1300 910 0 1 {name=l146 lab=vbg}
 C {lab_pin.sym} 1300 880 0 1 {name=l147 lab=vdd}
 T {MP4: sources the replica stack's current} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MR1 w=0.87u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l148 lab=vbg}
 C {lab_pin.sym} -20 1100 0 0 {name=l149 lab=vbg}
 C {lab_pin.sym} 20 1130 0 1 {name=l150 lab=x}
 C {lab_pin.sym} 20 1100 0 1 {name=l151 lab=vss}
-T {MR1: replica of one pair device at its current density (0.5 um at 7.5 uA)} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rx w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MR1: replica of one pair device at its current density (0.87 um at 7.5 uA)} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rx w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1070 0 1 {name=l152 lab=x}
 C {lab_pin.sym} 640 1130 0 1 {name=l154 lab=vss}
-T {Rx: 40 kohm under the replica: x = I_rep Rx (about 0.3 V) follows the sinks' overdrive, since a constant-gm current runs through rppd, and the sinks sit at Vds = x} 700 1080 0 0 0.2 0.2 {}
+T {Rx: 42 kohm under the replica: x = I_rep Rx (about 0.3 V) follows the sinks' overdrive, since a constant-gm current runs through rppd, and the sinks sit at Vds = x} 700 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=Cbg w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l156 lab=vbg}
 C {lab_pin.sym} 1280 1130 0 1 {name=l157 lab=vss}
 T {Cbg: 0.6 pF decoupling of the gate bias} 1340 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=45u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} -20 1320 0 0 {name=l159 lab=gl}
 C {lab_pin.sym} 20 1350 0 1 {name=l160 lab=dp}
 C {lab_pin.sym} 20 1320 0 1 {name=l161 lab=vdd}
-T {MP1: load: 45 um, so it still passes 1.2 mA at ss and -40 C with the gate 0.2 V under the drain; its drain is part of the dp budget} 60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=45u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: load: 30 um, no wider than 1.34 mA at ss and 85 C needs with the gate 0.25 V under the drain; its drain is part of the dp budget} 60 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1290 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 620 1320 0 0 {name=l163 lab=gl}
 C {lab_pin.sym} 660 1350 0 1 {name=l164 lab=dn}
@@ -116,10 +116,10 @@ C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=Ra2 w=1u l=37u model=rppd body=vss spice
 C {lab_pin.sym} 0 1510 0 1 {name=l168 lab=dn}
 C {lab_pin.sym} 0 1570 0 1 {name=l169 lab=m}
 T {Ra2: as XRa1} 60 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1540 0 0 {name=Rt w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1540 0 0 {name=Rt w=0.5u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1510 0 1 {name=l170 lab=m}
 C {lab_pin.sym} 640 1570 0 1 {name=l171 lab=gl}
-T {Rt: tap: 20 kohm under the midpoint at igm/10, so the loads run 0.2 V of |Vgs| over |Vds|} 700 1520 0 0 0.2 0.2 {}
+T {Rt: tap: 25 kohm under the midpoint at igm x 4/20, so the loads run 0.25 V of |Vgs| over |Vds|} 700 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1540 0 0 {name=Cff w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1510 0 1 {name=l172 lab=m}
 C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=gl}
@@ -129,46 +129,46 @@ C {lab_pin.sym} 20 1730 0 1 {name=l174 lab=gl}
 C {lab_pin.sym} -20 1760 0 0 {name=l175 lab=igm}
 C {lab_pin.sym} 20 1790 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 20 1760 0 1 {name=l177 lab=vss}
-T {Mt: tap sink, igm/10, tracks the trimmed current} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1760 0 0 {name=Cwdp C=10f model=cparasitic spiceprefix=X}
+T {Mt: tap sink, igm x 4/20, tracks the trimmed current} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1760 0 0 {name=Cwdp C=45f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 640 1730 0 1 {name=l178 lab=dp}
 C {lab_pin.sym} 640 1790 0 1 {name=l179 lab=vss}
-T {Cwdp: estimated wire load of dp until drawn} 700 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1760 0 0 {name=Cwdn C=10f model=cparasitic spiceprefix=X}
+T {Cwdp: wire and in-cell load of dp, from the extracted core} 700 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1760 0 0 {name=Cwdn C=45f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1280 1730 0 1 {name=l180 lab=dn}
 C {lab_pin.sym} 1280 1790 0 1 {name=l181 lab=vss}
-T {Cwdn: estimated wire load of dn until drawn} 1340 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=Cwg1 C=5f model=cparasitic spiceprefix=X}
+T {Cwdn: as Cwdp} 1340 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=Cwg1 C=25f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1950 0 1 {name=l182 lab=g1}
 C {lab_pin.sym} 0 2010 0 1 {name=l183 lab=vss}
-T {Cwg1: estimated wire load of the gate net} 60 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=Cwg2 C=5f model=cparasitic spiceprefix=X}
+T {Cwg1: wire load of the gate net, from the extracted core} 60 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=Cwg2 C=25f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 640 1950 0 1 {name=l184 lab=g2}
 C {lab_pin.sym} 640 2010 0 1 {name=l185 lab=vss}
-T {Cwg2: estimated wire load of the gate net} 700 1960 0 0 0.2 0.2 {}
+T {Cwg2: as Cwg1} 700 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=Cin1a w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 970 0 1 {name=lcin10t lab=rfp}
-C {lab_pin.sym} 3000 1030 0 1 {name=lcin10b lab=g1}
+C {lab_pin.sym} 3000 970 0 1 {name=lcin10t lab=g1}
+C {lab_pin.sym} 3000 1030 0 1 {name=lcin10b lab=rfp}
 C {sg13g2_pr/cap_cmim.sym} 3320 1000 0 0 {name=Cin1b w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3320 970 0 1 {name=lcin11t lab=rfp}
-C {lab_pin.sym} 3320 1030 0 1 {name=lcin11b lab=g1}
+C {lab_pin.sym} 3320 970 0 1 {name=lcin11t lab=g1}
+C {lab_pin.sym} 3320 1030 0 1 {name=lcin11b lab=rfp}
 C {sg13g2_pr/cap_cmim.sym} 3640 1000 0 0 {name=Cin1c w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3640 970 0 1 {name=lcin12t lab=rfp}
-C {lab_pin.sym} 3640 1030 0 1 {name=lcin12b lab=g1}
+C {lab_pin.sym} 3640 970 0 1 {name=lcin12t lab=g1}
+C {lab_pin.sym} 3640 1030 0 1 {name=lcin12b lab=rfp}
 C {sg13g2_pr/cap_cmim.sym} 3960 1000 0 0 {name=Cin1d w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3960 970 0 1 {name=lcin13t lab=rfp}
-C {lab_pin.sym} 3960 1030 0 1 {name=lcin13b lab=g1}
-T {Cin1a..d: input coupling, four 22.5 um units (the generator draws 30 um at most); 3 pF against about 0.12 pF of pair gate} 3000 1060 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3960 970 0 1 {name=lcin13t lab=g1}
+C {lab_pin.sym} 3960 1030 0 1 {name=lcin13b lab=rfp}
+T {Cin1a..d: input coupling, four 22.5 um units (the generator draws 30 um at most); 3 pF against about 0.12 pF of pair gate. Bottom plate on rfp, which the 25 ohm source drives, so its substrate capacitance stays off the gate} 3000 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 1200 0 0 {name=Cin2a w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 1170 0 1 {name=lcin20t lab=rfn}
-C {lab_pin.sym} 3000 1230 0 1 {name=lcin20b lab=g2}
+C {lab_pin.sym} 3000 1170 0 1 {name=lcin20t lab=g2}
+C {lab_pin.sym} 3000 1230 0 1 {name=lcin20b lab=rfn}
 C {sg13g2_pr/cap_cmim.sym} 3320 1200 0 0 {name=Cin2b w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3320 1170 0 1 {name=lcin21t lab=rfn}
-C {lab_pin.sym} 3320 1230 0 1 {name=lcin21b lab=g2}
+C {lab_pin.sym} 3320 1170 0 1 {name=lcin21t lab=g2}
+C {lab_pin.sym} 3320 1230 0 1 {name=lcin21b lab=rfn}
 C {sg13g2_pr/cap_cmim.sym} 3640 1200 0 0 {name=Cin2c w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3640 1170 0 1 {name=lcin22t lab=rfn}
-C {lab_pin.sym} 3640 1230 0 1 {name=lcin22b lab=g2}
+C {lab_pin.sym} 3640 1170 0 1 {name=lcin22t lab=g2}
+C {lab_pin.sym} 3640 1230 0 1 {name=lcin22b lab=rfn}
 C {sg13g2_pr/cap_cmim.sym} 3960 1200 0 0 {name=Cin2d w=22.5u l=22.5u model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3960 1170 0 1 {name=lcin23t lab=rfn}
-C {lab_pin.sym} 3960 1230 0 1 {name=lcin23b lab=g2}
+C {lab_pin.sym} 3960 1170 0 1 {name=lcin23t lab=g2}
+C {lab_pin.sym} 3960 1230 0 1 {name=lcin23b lab=rfn}
 T {Cin2a..d: as Cin1a..d} 3000 1260 0 0 0.2 0.2 {}

@@ -40,24 +40,24 @@ C {lab_pin.sym} 1260 220 0 0 {name=l117 lab=gn}
 C {lab_pin.sym} 1300 250 0 1 {name=l118 lab=csn}
 C {lab_pin.sym} 1300 220 0 1 {name=l119 lab=vss}
 T {M8: as XM5} 1340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 w=90u l=0.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 w=60u l=0.2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l120 lab=csp}
 C {lab_pin.sym} -20 440 0 0 {name=l121 lab=iq}
 C {lab_pin.sym} 20 470 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l123 lab=vss}
-T {M9: sink 0.6 mA a side, 30 fingers of 3 um, ten times the diode; L=0.3u and a 9 um diode hold the mirror to about 2% under mismatch; flat in temperature (DR4); its Vds moves with the LO, and the diode's cascode MQCA, MQCB moves with it} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M10 w=90u l=0.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M9: sink 0.5 mA a side, 20 fingers of 3 um, ten times the diode; short and narrow to keep csp small (R1); flat in temperature (DR4); its Vds moves with the LO, and the diode's cascode MQCA, MQCB moves with it} 60 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M10 w=60u l=0.2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l124 lab=csn}
 C {lab_pin.sym} 620 440 0 0 {name=l125 lab=iq}
 C {lab_pin.sym} 660 470 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 660 440 0 1 {name=l127 lab=vss}
 T {M10: as XM9} 700 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MQD w=9u l=0.3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MQD w=6u l=0.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l128 lab=dq}
 C {lab_pin.sym} 1260 440 0 0 {name=l129 lab=iq}
 C {lab_pin.sym} 1300 470 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1300 440 0 1 {name=l131 lab=vss}
-T {MQD: sink diode (sink/10), three 3 um fingers: 60 uA of iq gives 0.6 mA a sink; its Vds matches the sinks'} 1340 420 0 0 0.2 0.2 {}
+T {MQD: sink diode (sink/10), two 3 um fingers: 46 uA of iq gives 0.5 mA a sink; its Vds matches the sinks'} 1340 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MQCA w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l132 lab=iq}
 C {lab_pin.sym} -20 660 0 0 {name=l133 lab=gp}
@@ -68,12 +68,12 @@ C {sg13g2_pr/cap_cmim.sym} 640 660 0 0 {name=Cbq w=20u l=20u model=cap_cmim m=1 
 C {lab_pin.sym} 640 630 0 1 {name=l136 lab=iq}
 C {lab_pin.sym} 640 690 0 1 {name=l137 lab=vss}
 T {Cbq: 0.6 pF: holds the sink gates against the 2 fLO ripple of csp} 700 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MQ3 w=1.125u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MQ3 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l138 lab=q3}
 C {lab_pin.sym} 1260 660 0 0 {name=l139 lab=iq}
 C {lab_pin.sym} 1300 690 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 1300 660 0 1 {name=l141 lab=vss}
-T {MQ3: replica feed: diode/8, 7.5 uA} 1340 640 0 0 0.2 0.2 {}
+T {MQ3: replica feed: diode/6, 7.7 uA} 1340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MQP3 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l143 lab=q3}
@@ -92,19 +92,19 @@ C {lab_pin.sym} 1260 880 0 0 {name=l151 lab=vbl}
 C {lab_pin.sym} 1300 910 0 1 {name=l152 lab=xq}
 C {lab_pin.sym} 1300 880 0 1 {name=l153 lab=vss}
 T {MQR1: replica of one switch at its balanced current density (switch/40)} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rxq w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rxq w=0.5u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1070 0 1 {name=l154 lab=xq}
 C {lab_pin.sym} 0 1130 0 1 {name=l156 lab=vss}
-T {Rxq: 30 kohm under the switch replica: sets the source nodes, so the quad sinks' Vds, at I_rep Rxq (about 0.3 V)} 60 1080 0 0 0.2 0.2 {}
+T {Rxq: 27 kohm under the switch replica: sets the source nodes, so the quad sinks' Vds, at I_rep Rxq (about 0.3 V)} 60 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=Cbl w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1070 0 1 {name=l158 lab=vbl}
 C {lab_pin.sym} 640 1130 0 1 {name=l159 lab=vss}
 T {Cbl: 0.6 pF decoupling of the LO bias} 700 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=CL1 w=14u l=14u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=CL1 w=17u l=17u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l160 lab=lop}
 C {lab_pin.sym} 1280 1130 0 1 {name=l161 lab=gp}
-T {CL1: 0.29 pF LO coupling: about 0.27 V peak at each gate from the 0 dBm port} 1340 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CL2 w=14u l=14u model=cap_cmim m=1 spiceprefix=X}
+T {CL1: 0.43 pF LO coupling: about 0.35 V peak at each gate from the 0 dBm port, for fast switching at 0.5 mA a side} 1340 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CL2 w=17u l=17u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1290 0 1 {name=l162 lab=lon}
 C {lab_pin.sym} 0 1350 0 1 {name=l163 lab=gn}
 T {CL2: as XCL1} 60 1300 0 0 0.2 0.2 {}
@@ -116,51 +116,51 @@ C {sg13g2_pr/rppd.sym} 1280 1320 0 0 {name=RL2 w=0.5u l=19u model=rppd body=vss 
 C {lab_pin.sym} 1280 1290 0 1 {name=l166 lab=gn}
 C {lab_pin.sym} 1280 1350 0 1 {name=l167 lab=vbl}
 T {RL2: as XRL1} 1340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=Cwcp C=20f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=Cwcp C=50f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1510 0 1 {name=l168 lab=csp}
 C {lab_pin.sym} 0 1570 0 1 {name=l169 lab=vss}
-T {Cwcp: estimated Cc bottom-plate and wire load of csp until drawn} 60 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=Cwcn C=20f model=cparasitic spiceprefix=X}
+T {Cwcp: Cc bottom-plate, in-cell and wire load of csp, from the extracted core} 60 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=Cwcn C=50f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 640 1510 0 1 {name=l170 lab=csn}
 C {lab_pin.sym} 640 1570 0 1 {name=l171 lab=vss}
 T {Cwcn: as XCwcp} 700 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1540 0 0 {name=Cwgp C=5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1280 1540 0 0 {name=Cwgp C=28f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1280 1510 0 1 {name=l172 lab=gp}
 C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=vss}
-T {Cwgp: estimated wire load of gp} 1340 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=Cwgn C=5f model=cparasitic spiceprefix=X}
+T {Cwgp: wire load of gp, from the extracted core} 1340 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=Cwgn C=28f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 1 {name=l174 lab=gn}
 C {lab_pin.sym} 0 1790 0 1 {name=l175 lab=vss}
-T {Cwgn: estimated wire load of gn} 60 1740 0 0 0.2 0.2 {}
+T {Cwgn: as Cwgp} 60 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=MQCB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 630 0 1 {name=l900 lab=iq}
 C {lab_pin.sym} 2980 660 0 0 {name=l901 lab=gn}
 C {lab_pin.sym} 3020 690 0 1 {name=l902 lab=dq}
 C {lab_pin.sym} 3020 660 0 1 {name=l903 lab=vss}
 T {MQCB: as XMQCA, on gn} 3060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=Cc1a w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=Cc1a w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 970 0 1 {name=lcc10t lab=dp}
 C {lab_pin.sym} 3000 1030 0 1 {name=lcc10b lab=csp}
-C {sg13g2_pr/cap_cmim.sym} 3320 1000 0 0 {name=Cc1b w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3320 1000 0 0 {name=Cc1b w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3320 970 0 1 {name=lcc11t lab=dp}
 C {lab_pin.sym} 3320 1030 0 1 {name=lcc11b lab=csp}
-C {sg13g2_pr/cap_cmim.sym} 3640 1000 0 0 {name=Cc1c w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3640 1000 0 0 {name=Cc1c w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3640 970 0 1 {name=lcc12t lab=dp}
 C {lab_pin.sym} 3640 1030 0 1 {name=lcc12b lab=csp}
-C {sg13g2_pr/cap_cmim.sym} 3960 1000 0 0 {name=Cc1d w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3960 1000 0 0 {name=Cc1d w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 970 0 1 {name=lcc13t lab=dp}
 C {lab_pin.sym} 3960 1030 0 1 {name=lcc13b lab=csp}
-T {Cc1a..d: Cc, four 18 um units, 1.9 pF (14 ohm at 5.8 GHz); top plate on dp, bottom plate on the low-impedance source node} 3000 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1200 0 0 {name=Cc2a w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+T {Cc1a..d: Cc, four 24 um units, 3.4 pF (8 ohm at 5.8 GHz); top plate on dp, bottom plate on the low-impedance source node} 3000 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1200 0 0 {name=Cc2a w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 1170 0 1 {name=lcc20t lab=dn}
 C {lab_pin.sym} 3000 1230 0 1 {name=lcc20b lab=csn}
-C {sg13g2_pr/cap_cmim.sym} 3320 1200 0 0 {name=Cc2b w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3320 1200 0 0 {name=Cc2b w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3320 1170 0 1 {name=lcc21t lab=dn}
 C {lab_pin.sym} 3320 1230 0 1 {name=lcc21b lab=csn}
-C {sg13g2_pr/cap_cmim.sym} 3640 1200 0 0 {name=Cc2c w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3640 1200 0 0 {name=Cc2c w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3640 1170 0 1 {name=lcc22t lab=dn}
 C {lab_pin.sym} 3640 1230 0 1 {name=lcc22b lab=csn}
-C {sg13g2_pr/cap_cmim.sym} 3960 1200 0 0 {name=Cc2d w=18u l=18u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3960 1200 0 0 {name=Cc2d w=24u l=24u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 1170 0 1 {name=lcc23t lab=dn}
 C {lab_pin.sym} 3960 1230 0 1 {name=lcc23b lab=csn}
 T {Cc2a..d: as Cc1a..d} 3000 1260 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {iopin.sym} -400 -220 0 0 {name=io5 lab=trim1}
 C {iopin.sym} -400 -200 0 0 {name=io6 lab=trim0}
 C {iopin.sym} -400 -180 0 0 {name=io7 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=io8 lab=vss}
-T {trim: igm = I_u (12 + code), I_u = 5 uA = 20 uA / 4 (100 uA at code 1000, 85 uA at 0101).
+T {trim: igm = I_u (12 + code), I_u = 2.5 uA = 10 uA / 4 (50 uA at code 1000).
 B = 12: the whole mixer's gain goes about as igm^0.63 (make sweep), so the largest step,
 12.6 log10(13/12) = 0.44 dB, stays under the 0.45 dB budget (B = 8 gave 0.64 dB at 0000).
 Binary-weighted PMOS mirror from the itrim diode; every unit its own instance;
@@ -38,8 +38,8 @@ C {lab_pin.sym} 560 -180 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 520 -150 0 0 {name=l14 lab=itrim}
 C {lab_pin.sym} 560 -120 0 1 {name=l15 lab=itrim}
 C {lab_pin.sym} 560 -150 0 1 {name=l16 lab=vdd}
-T {MD1..4: input diode, 20 uA in four 5 uA devices, W=8u L=2u:
-each finger equal to a unit (W=8u L=2u), so I_u = 20 uA / 4 with the same
+T {MD1..4: input diode, 10 uA in four 2.5 uA devices, W=8u L=2u:
+each finger equal to a unit (W=8u L=2u), so I_u = 10 uA / 4 with the same
 finger, L and current density: the ratio holds over corners. Vsg 0.48 to 0.57 V, so itrim
 sits at vdd - Vsg (0.51 V at ss cold): the bias block's sink must work there.} 720 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MUb_1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
