@@ -115,48 +115,65 @@ proc unithalf {unit} {
     return [lindex $bbox($cell) 3]
 }
 
+proc rowhalf {units} {
+    set hh 0
+    foreach u $units { set hh [expr {max($hh, [unithalf $u])}] }
+    return [expr {$hh + 2.0}]
+}
 proc rowheight {units top bottom} {
     global pitch_track
-    set hh 0
-    foreach u $units { set hh [expr {max($hh, [unithalf $u])}] }
-    return [expr {2 * ($hh + 2.0) + ([llength $top] + [llength $bottom]) * $pitch_track + 1.0}]
+    return [expr {2 * [rowhalf $units] + ([llength $top] + [llength $bottom]) * $pitch_track + 1.0}]
 }
-
-# draw a row whose top track channel starts at ytop, left ring edge at x0; returns the row's bottom
-proc row {name well x0 ytop units top bottom} {
-    global bbox lane gap pitch_track track
-    set hh 0
-    foreach u $units { set hh [expr {max($hh, [unithalf $u])}] }
-    set rh [expr {$hh + 2.0}]
-    set yc [expr {$ytop - [llength $top] * $pitch_track - 0.5 - $rh}]
-    set ybot [expr {$yc - $rh - 0.5 - [llength $bottom] * $pitch_track}]
+proc rowwidth {units} {
     set width 1.6
     foreach u $units { set width [expr {$width + [unitwidth $u]}] }
-    set x1 [expr {$x0 + $width}]
-    set supply [expr {$well eq "n" ? "vss" : "vdd"}]
+    return $width
+}
+
+# A row may use another row's track for a net (share(ROW,NET) = OWNER); "." leaves a track free
+proc tkey {row net} {
+    global share
+    if {[info exists share($row,$net)]} { return $share($row,$net),$net }
+    return $row,$net
+}
+proc ty {row net} {
+    global track
+    return [lindex $track([tkey $row $net]) 0]
+}
+
+# draw a row whose top track channel starts at ytop, left edge at x0; returns the row's bottom.
+# Well n gets a ptap ring, p an ntap ring, r (resistors) none.
+proc row {name well x0 ytop units top bottom} {
+    global bbox lane gap pitch_track track
+    set rh [rowhalf $units]
+    set yc [expr {$ytop - [llength $top] * $pitch_track - 0.5 - $rh}]
+    set ybot [expr {$yc - $rh - 0.5 - [llength $bottom] * $pitch_track}]
+    set x1 [expr {$x0 + [rowwidth $units]}]
 
     # tracks
     set i 0
     foreach net $top {
-        set track($name,$net) [expr {$ytop - ($i + 0.5) * $pitch_track}]
+        if {$net ne "."} { set track($name,$net) [expr {$ytop - ($i + 0.5) * $pitch_track}] }
         incr i
     }
     set i 0
     foreach net $bottom {
-        set track($name,$net) [expr {$ybot + ($i + 0.5) * $pitch_track}]
+        if {$net ne "."} { set track($name,$net) [expr {$ybot + ($i + 0.5) * $pitch_track}] }
         incr i
     }
 
     # tie ring, joined to the supply track
-    box values [snap [expr {$x0 + 0.4}]]um [snap [expr {$yc - $rh + 0.4}]]um \
-        [snap [expr {$x1 - 0.4}]]um [snap [expr {$yc + $rh - 0.4}]]um
-    if {$well eq "n"} { sg13g2::subconn_guard_draw } else { sg13g2::nwell_draw }
-    foreach xr [list [expr {$x0 + 0.4}] [expr {$x1 - 0.4}]] {
-        set yr [expr {$yc + $rh - 0.4}]
-        set yt [lindex $track($name,$supply) 0]
-        if {$yt < $yc} { set yr [expr {$yc - $rh + 0.4}] }
-        via 1 $xr $yr
-        riser $name $xr $yr $supply
+    if {$well ne "r"} {
+        set supply [expr {$well eq "n" ? "vss" : "vdd"}]
+        box values [snap [expr {$x0 + 0.4}]]um [snap [expr {$yc - $rh + 0.4}]]um \
+            [snap [expr {$x1 - 0.4}]]um [snap [expr {$yc + $rh - 0.4}]]um
+        if {$well eq "n"} { sg13g2::subconn_guard_draw } else { sg13g2::nwell_draw }
+        foreach xr [list [expr {$x0 + 0.4}] [expr {$x1 - 0.4}]] {
+            set yr [expr {$yc + $rh - 0.4}]
+            if {[ty $name $supply] < $yc} { set yr [expr {$yc - $rh + 0.4}] }
+            via 1 $xr $yr
+            riser $name $xr $yr $supply
+        }
     }
 
     # units
@@ -170,8 +187,8 @@ proc row {name well x0 ytop units top bottom} {
         if {$kind eq "mos"} {
             lassign $info cell p fw nf
             lassign $nets d g s
-            place $cell $xc $yc ${inst}_$k
-            set dside [expr {[lsearch $top $d] >= 0 ? 1 : -1}]
+            place $cell $xc $yc ${name}_${inst}_$k
+            set dside [expr {[ty $name $d] > $yc ? 1 : -1}]
             set xd [expr {$xc - $hw - $lane}]
             set xs [expr {$xc + $hw + $lane}]
             set cellhh [lindex $bbox($cell) 3]
@@ -198,8 +215,7 @@ proc row {name well x0 ytop units top bottom} {
             riser $name $xd $ybd $d
             riser $name $xs $ybs $s
             # gate: metal1 out of the gate bar past the strap, then metal2
-            set yt [lindex $track($name,$g) 0]
-            set gs [expr {$yt > $yc ? 1 : -1}]
+            set gs [expr {[ty $name $g] > $yc ? 1 : -1}]
             set ygb [expr {$yc + $gs * ($fw / 2 + 0.22)}]
             set ygv [expr {$yc + $gs * ($cellhh + 1.05)}]
             vwire metal1 $xc $ygb $ygv
@@ -210,7 +226,7 @@ proc row {name well x0 ytop units top bottom} {
             rect metal1 [expr {$xc - 0.3}] $yo [expr {$xc + 0.3}] [expr {$yo - $gs * 0.2}]
         } else {
             lassign $nets n1 n2
-            place $info $xc $yc ${inst}_$k
+            place $info $xc $yc ${name}_${inst}_$k
             set l [expr {([lindex $bbox($info) 3] - 0.43) * 2}]
             set yend [expr {$l / 2 + 0.24}]
             riser $name $xc [expr {$yc + $yend}] $n1
@@ -224,17 +240,16 @@ proc row {name well x0 ytop units top bottom} {
 
 proc riser {row x y net} {
     global track
-    set yt [lindex $track($row,$net) 0]
+    set key [tkey $row $net]
+    set yt [lindex $track($key) 0]
     vwire metal2 $x $y $yt
     via 2 $x $yt
-    lappend track($row,$net) $x
+    lappend track($key) $x
 }
 
-# Capacitor groups: units in an array with bottom plates (metal5) and top plates (TopMetal1) joined.
-# Each plate comes down to a metal3 tab: the top plate's at xtop outside the array, the bottom
-# plate's at xbot inside it; by default 2 um above and below the middle.
-proc capgroup {name x0 y0 units cols cell top bottom xtop xbot {ytop {}} {ybot {}}} {
-    global bbox track
+# Capacitor arrays: units with bottom plates (metal5, one sheet) and top plates (TopMetal1 grid) joined
+proc caparray {name x0 y0 units cols cell} {
+    global bbox capgeom
     set side [expr {[lindex $bbox($cell) 2] * 2}]
     set step [expr {$side + 1.0}]
     set rows [expr {([llength $units] + $cols - 1) / $cols}]
@@ -247,7 +262,6 @@ proc capgroup {name x0 y0 units cols cell top bottom xtop xbot {ytop {}} {ybot {
     }
     set x1 [expr {$x0 + $cols * $step - 1.0}]
     set y1 [expr {$y0 + $rows * $step - 1.0}]
-    set ym [expr {($y0 + $y1) / 2}]
     rect metal5 $x0 $y0 $x1 $y1
     set xa [expr {$x0 + $side / 2}]
     set xb [expr {$x0 + $side / 2 + ($cols - 1) * $step}]
@@ -261,32 +275,55 @@ proc capgroup {name x0 y0 units cols cell top bottom xtop xbot {ytop {}} {ybot {
         set yc [expr {$ya + $r * $step}]
         rect metal6 $xa [expr {$yc - 1.0}] $xb [expr {$yc + 1.0}]
     }
-
-    # top plate tab outside the array
-    set yt [expr {$ytop eq "" ? $ym + 2.0 : $ytop}]
-    set xt $xtop
-    set xe [expr {$xt < $x0 ? $xa : $xb}]
-    rect metal6 $xt [expr {$yt - 1.0}] $xe [expr {$yt + 1.0}]
-    via 5 $xt $yt
-    stack 3 5 $xt $yt
-    set track($name,$top) [list $yt $xt]
-
-    # bottom plate tab inside the array
-    set yb [expr {$ybot eq "" ? $ym - 2.0 : $ybot}]
-    set xb $xbot
-    stack 3 5 $xb $yb
-    set track($name,$bottom) [list $yb $xb]
-    return [list $x1 $y1]
+    set capgeom($name) [list $x0 $y0 $x1 $y1 $xa $xb $ya $yb]
+}
+proc capsize {cell n cols} {
+    global bbox
+    set step [expr {[lindex $bbox($cell) 2] * 2 + 1.0}]
+    return [list [expr {$cols * $step - 1.0}] [expr {(($n + $cols - 1) / $cols) * $step - 1.0}]]
 }
 
-# Vertical metal4 trunk at x joining a net's tracks in the named groups
+# a tab joins a plate to a metal3 pad at x y, which starts the track NAME,NET or extends KEY
+proc tabtrack {name net x y key} {
+    global track
+    if {$key eq ""} { set track($name,$net) [list $y $x] } else { lappend track($key) $x }
+}
+
+# Top plate tab: TopMetal1 into the grid from the side, or along a column from below or above
+proc toptab {name net x y {key {}}} {
+    global capgeom
+    lassign $capgeom($name) x0 y0 x1 y1 xa xb ya yb
+    if {$y < $y0 || $y > $y1} {
+        set ye [expr {$y < $y0 ? $ya : $yb}]
+        rect metal6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $ye
+    } else {
+        set xe [expr {$x < $x0 ? $xa : $xb}]
+        rect metal6 $x [expr {$y - 1.0}] $xe [expr {$y + 1.0}]
+    }
+    via 5 $x $y
+    stack 3 5 $x $y
+    tabtrack $name $net $x $y $key
+}
+
+# Bottom plate tab: through metal4 from the sheet, with a metal5 stub where x y lies outside it
+proc bottab {name net x y {key {}}} {
+    global capgeom
+    lassign $capgeom($name) x0 y0 x1 y1
+    if {$y < $y0} { rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] $y0 }
+    if {$y > $y1} { rect metal5 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$y + 0.5}] }
+    stack 3 5 $x $y
+    tabtrack $name $net $x $y $key
+}
+
+# Vertical metal4 trunk at x joining a net's tracks in the named rows and arrays
 proc trunk {net x groups} {
     global track
     set ys {}
     foreach group $groups {
-        if {![info exists track($group,$net)]} { error "$net has no track in $group" }
-        set y [lindex $track($group,$net) 0]
-        lappend track($group,$net) $x
+        set key [tkey $group $net]
+        if {![info exists track($key)]} { error "$net has no track in $group" }
+        set y [lindex $track($key) 0]
+        lappend track($key) $x
         via 3 $x $y
         lappend ys $y
     }
@@ -298,17 +335,6 @@ proc pin {net layer x y} {
     set pins($net) [list $layer $x $y]
 }
 
-proc capsize {cell n cols} {
-    global bbox
-    set step [expr {[lindex $bbox($cell) 2] * 2 + 1.0}]
-    return [list [expr {$cols * $step - 1.0}] [expr {(($n + $cols - 1) / $cols) * $step - 1.0}]]
-}
-proc rowwidth {units} {
-    set width 1.6
-    foreach u $units { set width [expr {$width + [unitwidth $u]}] }
-    return $width
-}
-
 # unit lists: a device split into n units of ng/n fingers each
 proc mos {cell name nets {n 1}} {
     set ng [param $cell $name ng]
@@ -317,12 +343,19 @@ proc mos {cell name nets {n 1}} {
     set info [mosunit [param $cell $name model] $fw [param $cell $name l] [expr {$ng / $n}]]
     return [lrepeat $n [list mos $info $name $nets]]
 }
-proc dummy {cell name net} {
+proc dummy {cell name net {nf 1}} {
     set fw [expr {double([param $cell $name w]) / [param $cell $name ng]}]
-    return [list [list mos [mosunit [param $cell $name model] $fw [param $cell $name l] 1] D$name [list $net $net $net]]]
+    return [list [list mos [mosunit [param $cell $name model] $fw [param $cell $name l] $nf] D$name [list $net $net $net]]]
 }
 proc res {cell name nets} {
     return [list [list res [gen rppd w [param $cell $name w] l [param $cell $name l] bar 0 guard 0] $name $nets]]
+}
+# a long resistor as two halves in series, side by side, joined at their bottom ends (net MID);
+# LVS merges them back into one
+proc res2 {cell name nets mid} {
+    set half [gen rppd w [param $cell $name w] l [snap [expr {[param $cell $name l] / 2.0}]] bar 0 guard 0]
+    lassign $nets top1 top2
+    return [list [list res $half ${name}a [list $top1 $mid]] [list res $half ${name}b [list $top2 $mid]]]
 }
 
 # common centroid of equal unit lists: ABBA..., or ABCDDCBA... for four
@@ -339,213 +372,322 @@ proc centroid {args} {
 # cell outlines come first, so rows can be sized before drawing
 proc capcell {cell name} { return [gen cap_cmim w [param $cell $name w] l [param $cell $name l]] }
 
-# gm rows
-set pair [centroid [mos gm M1 {dp g1 s1} 4] [mos gm M2 {dn g2 s2} 4]]
+# pair, loads and sense resistors: dp above the pair row, dn below it
+set pair [centroid [mos gm M1 {dp g1 s1} 2] [mos gm M2 {dn g2 s2} 2]]
 set pair [concat [dummy gm M1 vss] $pair [dummy gm M1 vss]]
-set sinks [centroid [mos gm M3 {s1 igm vss} 2] [mos gm M4 {s2 igm vss} 2]]
-set half [expr {[llength $sinks] / 2}]
-set sinks [concat [lrange $sinks 0 $half-1] [mos gm MND {dg igm vss}] [lrange $sinks $half end]]
-set loads [concat [centroid [mos gm MP1 {dp gl vdd} 2] [mos gm MP2 {dn gl vdd} 2]] \
-    [mos gm MP3 {b3 b3 vdd}] [mos gm MP4 {vbg b3 vdd}]]
+set load1 [mos gm MP1 {dp gl vdd}]
+set load2 [mos gm MP2 {dn gl vdd}]
+set ra1 [res gm Ra1 {m dp}]
+set ra2 [res gm Ra2 {dn m}]
+set rb1 [concat [res gm Rt {m gl}] [res gm Rb1 {vbg g1}]]
+set rb2 [concat [res2 gm Rx {vss x} rxm] [res gm Rb2 {g2 vbg}]]
+
+# gm sinks folded into two rows, each with half the diode, in a two-row common centroid
+set m3 [mos gm M3 {s1 igm vss} 4]
+set m4 [mos gm M4 {s2 igm vss} 4]
+set mnd [mos gm MND {dg igm vss} 2]
+set sink1 [list [lindex $m3 0] [lindex $m4 0] [lindex $mnd 0] [lindex $m4 1] [lindex $m3 1]]
+set sink2 [list [lindex $m4 2] [lindex $m3 2] [lindex $mnd 1] [lindex $m3 3] [lindex $m4 3]]
+set rs [res gm Rs {s1 s2}]
 set gmbias [concat [mos gm MRC {igm vbg dg}] [mos gm MN3 {b3 igm vss}] [mos gm MR1 {vbg vbg x}] \
     [mos gm Mt {gl igm vss}]]
-set gmra [concat [res gm Ra1 {m dp}] [res gm Rt {m gl}] [res gm Ra2 {m dn}]]
-set gmrb [concat [res gm Rb1 {g1 vbg}] [res gm Rx {x vss}] [res gm Rb2 {g2 vbg}]]
-set rs [res gm Rs {s1 s2}]
+set gmpb [concat [mos gm MP3 {b3 b3 vdd}] [mos gm MP4 {vbg b3 vdd}]]
 
-# quad rows
-set sw [centroid [mos quad M5 {ifp gp csp} 2] [mos quad M6 {ifn gn csp} 2] \
-    [mos quad M7 {ifn gp csn} 2] [mos quad M8 {ifp gn csn} 2]]
-set sw [concat [dummy quad M5 vss] $sw [dummy quad M5 vss]]
-set qsinks [centroid [mos quad M9 {csp iq vss} 2] [mos quad M10 {csn iq vss} 2]]
-set half [expr {[llength $qsinks] / 2}]
-set qsinks [concat [lrange $qsinks 0 $half-1] [mos quad MQD {dq iq vss}] [lrange $qsinks $half end]]
-set qbias [concat [mos quad MQCA {iq gp dq}] [mos quad MQCB {iq gn dq}] [mos quad MQ3 {q3 iq vss}] \
-    [mos quad MQR1 {vbl vbl xq}]]
+# quad: each switch pair in its own row beside its coupling capacitor, sinks outside them
+set swp [centroid [mos quad M5 {ifp gp csp} 2] [mos quad M6 {ifn gn csp} 2]]
+set swp [concat [dummy quad M5 vss] $swp [dummy quad M5 vss]]
+set swn [centroid [mos quad M7 {ifn gp csn} 2] [mos quad M8 {ifp gn csn} 2]]
+set swn [concat [dummy quad M5 vss] $swn [dummy quad M5 vss]]
+set m9 [mos quad M9 {csp iq vss} 2]
+set m10 [mos quad M10 {csn iq vss} 2]
+set skp [concat [lrange $m9 0 0] [mos quad MQD {dq iq vss}] [lrange $m9 1 1]]
+set skn [concat [lrange $m10 0 0] [dummy quad MQD vss [param quad MQD ng]] [lrange $m10 1 1]]
+set lop [concat [res quad RL1 {vbl gp}] [mos quad MQCA {iq gp dq}]]
+set lon [concat [res quad RL2 {gn vbl}] [mos quad MQCB {iq gn dq}] [res2 quad Rxq {xq vss} rxqm]]
+set qbias [concat [mos quad MQ3 {q3 iq vss}] [mos quad MQR1 {vbl vbl xq}]]
 set qpb [concat [mos quad MQP3 {q3 q3 vdd}] [mos quad MQP4 {vbl q3 vdd}]]
-set qres [concat [res quad RL1 {gp vbl}] [res quad Rxq {xq vss}] [res quad RL2 {gn vbl}]]
 
-# IF loads
-set mf [centroid [mos ifload MF1 {ifp il vdd} 2] [mos ifload MF2 {ifn il vdd} 2]]
+# IF loads, the diodes MPL and MSD amid the interleaved MF1 and MF2
+proc splitcount {cell name maxf} {
+    set ng [param $cell $name ng]
+    foreach even {1 0} {
+        for {set n 1} {$n <= $ng} {incr n} {
+            if {$ng % $n == 0 && $ng / $n <= $maxf && (!$even || $n % 2 == 0)} { return $n }
+        }
+    }
+    return 1
+}
+set mf [centroid [mos ifload MF1 {ifp il vdd} [splitcount ifload MF1 10]] \
+    [mos ifload MF2 {ifn il vdd} [splitcount ifload MF2 10]]]
 set half [expr {[llength $mf] / 2}]
-set ifl [concat [mos ifload MS1 {ifp vcmfb vdd}] [lrange $mf 0 $half-1] [mos ifload MPL {il il vdd}] \
-    [lrange $mf $half end] [mos ifload MS2 {ifn vcmfb vdd}]]
+set ifunits [concat [mos ifload MS1 {ifp vcmfb vdd} [splitcount ifload MS1 10]] [lrange $mf 0 $half-1] \
+    [mos ifload MPL {il il vdd}] [mos ifload MSD {vcmfb vcmfb vdd}] [lrange $mf $half end] \
+    [mos ifload MS2 {ifn vcmfb vdd} [splitcount ifload MS2 10]]]
 
 set cin [capcell gm Cin1a]
 set cc [capcell quad Cc1a]
-foreach {cell name} {gm Cff gm Cbn gm Cbg quad CL1 quad CL2 quad Cbq quad Cbl ifload Cbl} { capcell $cell $name }
+set cl [capcell quad CL1]
+set cblif [capcell ifload Cbl]
+foreach {cell name} {gm Cff gm Cbn gm Cbg quad CL2 quad Cbq quad Cbl} { capcell $cell $name }
 
 # Floorplan
 load core -silent
 set drawing 1
 
-# Input capacitors on the left, mirrored about y = 0
+# x plan, left to right: Cin, Rt and Rb, the gm trunks, Ra, Cc over the pair, quad.
+# Rows side by side must never send tracks at the same height across each other, so the trunks
+# that only the gm sinks use sit right of those the bias rows use; igm and dg cross on jumpers.
 lassign [capsize $cin 4 2] win hin
+lassign [capsize $cc 4 2] wc hc
 set xa 2.5
-set gmx(g1) [expr {$xa + $win - 1.0}]
-set gmx(g2) [expr {$xa + $win - 3.0}]
-capgroup cin1 $xa 1.0 {Cin1a Cin1b Cin1c Cin1d} 2 $cin rfp g1 [expr {$xa - 2.0}] $gmx(g1) {} 3.0
-capgroup cin2 $xa [expr {-1.0 - $hin}] {Cin2a Cin2b Cin2c Cin2d} 2 $cin rfn g2 [expr {$xa - 2.0}] $gmx(g2) {} -3.0
-pin rfp metal6 [expr {$xa - 2.0}] [lindex $track(cin1,rfp) 0]
-pin rfn metal6 [expr {$xa - 2.0}] [lindex $track(cin2,rfn) 0]
-
-# gm: output resistors and loads above the pair on the axis; gate resistors, degeneration, sinks
-# and bias below
-set xb [expr {$xa + $win + 2.5}]
-set rows_gm [list \
-    gm_ra n $gmra {m vss} {dp gl dn} \
-    gm_load p $loads {dp gl dn} {b3 vbg vdd} \
-    gm_pair n $pair {dp vss dn} {g1 s1 g2 s2} \
-    gm_rb n $gmrb {g1 x g2} {vbg vss} \
-    gm_rs n $rs {s1 vss} {s2} \
-    gm_sink n $sinks {s1 s2 dg igm} {vss} \
-    gm_bias n $gmbias {igm vbg dg b3 x gl} {vss}]
-set y 0
-foreach {name well units top bottom} [lrange $rows_gm 0 14] {
-    set y [expr {$y + [rowheight $units $top $bottom] / ($name eq "gm_pair" ? 2.0 : 1.0)}]
+set xrb [expr {$xa + $win + 1.0}]
+set i 0
+foreach net {vbg m gl vdd vss x igm dg s1 s2} {
+    set gmx($net) [expr {$xrb + [rowwidth $rb1] + 0.6 + $i * 0.9}]
+    incr i
 }
-set ytop_gm $y
-set wb 0
-foreach {name well units top bottom} $rows_gm {
-    set y [row $name $well $xb $y $units $top $bottom]
-    set wb [expr {max($wb, [rowwidth $units])}]
-}
-set ybot_gm $y
+set xra [expr {$gmx(s2) + 0.6}]
+set xcc [expr {$xra + [rowwidth $ra1] + 0.6}]
+set xp [expr {$xcc + ($wc - [rowwidth $pair]) / 2}]
 
-# gm bias capacitors under the rows, stepped so that their tabs clear each other
-set xcap $xb
-set ycap [expr {$ybot_gm - 2.0}]
+# pair row centred on the axis; a free track keeps dp and dn off their neighbours
+set ptop {dp . s2 g1}
+set pbot {vss g2 s1 . dn}
+set ytop_pair [expr {[rowhalf $pair] + 0.5 + [llength $ptop] * $pitch_track}]
+set ybot_pair [row gm_pair n $xp $ytop_pair $pair $ptop $pbot]
+
+foreach r {gm_l1 gm_ra1} { set share($r,dp) gm_pair }
+foreach r {gm_l2 gm_ra2} { set share($r,dn) gm_pair }
+set share(gm_rb1,g1) gm_pair
+set share(gm_rb2,g2) gm_pair
+# Start the load rows so that their drain risers fall on the first M2 drain lane: on any other
+# lane they would cross a pair riser of another net.
+set xl [expr {$xp + [unitwidth [lindex $pair 0]] + [unitwidth [lindex $pair 1]]}]
+set y [expr {$ytop_pair + 0.3}]
+set ytop_l1 [expr {$y + [rowheight $load1 {gl vdd} {}]}]
+row gm_l1 p $xl $ytop_l1 $load1 {gl vdd} {}
+row gm_ra1 r $xra [expr {$y + [rowheight $ra1 {m} {}]}] $ra1 {m} {}
+row gm_rb1 r $xrb [expr {$y + [rowheight $rb1 {vbg m} {gl}]}] $rb1 {vbg m} {gl}
+set y [expr {$ybot_pair - 0.3}]
+set ybot_l2 [row gm_l2 p $xl $y $load2 {} {gl vdd}]
+set ybot_ra2 [row gm_ra2 r $xra $y $ra2 {} {m}]
+set ybot_rb2 [row gm_rb2 r $xrb $y $rb2 {vss x} {vbg rxm}]
+
+# coupling capacitors over and under the loads, mirrored; dp and dn rise to them in metal4
+set ycc1 [expr {$ytop_l1 + 1.0}]
+set ycc2 [expr {$ybot_l2 - 1.0 - $hc}]
+caparray cc1 $xcc $ycc1 {Cc1a Cc1b Cc1c Cc1d} 2 $cc
+caparray cc2 $xcc $ycc2 {Cc2a Cc2b Cc2c Cc2d} 2 $cc
+set xdp [lindex $capgeom(cc1) 5]
+toptab cc1 dp $xdp [expr {$ycc1 - 2.0}]
+toptab cc2 dn $xdp [expr {$ycc2 + $hc + 2.0}]
+trunk dp $xdp {gm_pair cc1}
+trunk dn $xdp {gm_pair cc2}
+
+# input capacitors at the left, their bottom plates on the gate tracks
+set ycin1 1.0
+set ycin2 [expr {-1.0 - $hin}]
+caparray cin1 $xa $ycin1 {Cin1a Cin1b Cin1c Cin1d} 2 $cin
+caparray cin2 $xa $ycin2 {Cin2a Cin2b Cin2c Cin2d} 2 $cin
+toptab cin1 rfp [expr {$xa - 2.0}] [lindex $capgeom(cin1) 6]
+toptab cin2 rfn [expr {$xa - 2.0}] [lindex $capgeom(cin2) 7]
+bottab cin1 g1 [expr {$xa + $win - 1.0}] [ty gm_pair g1] gm_pair,g1
+bottab cin2 g2 [expr {$xa + $win - 1.0}] [ty gm_pair g2] gm_pair,g2
+pin rfp metal6 [expr {$xa - 2.0}] [ty cin1 rfp]
+pin rfn metal6 [expr {$xa - 2.0}] [ty cin2 rfn]
+
+# quad: switch rows on the axis, sinks outside, sharing the common-source track with Cc
+set xq [expr {$xcc + $wc + 2.0}]
+# vss shields the LO tracks from the IF ones, and a free track keeps gp off gn
+set qbot {ifp ifn vss gp . gn}
+set qtop {ifp ifn vss gp . gn}
+set ytop_swp [expr {0.5 + [rowheight $swp {csp} $qbot]}]
+row q_swp n $xq $ytop_swp $swp {csp} $qbot
+set ybot_swn [row q_swn n $xq -0.5 $swn $qtop {csn}]
+set share(q_skp,csp) q_swp
+set share(q_skn,csn) q_swn
+set ytop_skp [expr {$ytop_swp + 0.3 + [rowheight $skp {vss iq dq} {}]}]
+row q_skp n $xq $ytop_skp $skp {vss iq dq} {}
+set ybot_skn [row q_skn n $xq [expr {$ybot_swn - 0.3}] $skn {} {iq vss}]
+bottab cc1 csp [expr {$xcc + $wc - 0.5}] [ty q_swp csp] q_swp,csp
+bottab cc2 csn [expr {$xcc + $wc - 0.5}] [ty q_swn csn] q_swn,csn
+
+# quad trunks, then the LO capacitors on the gate tracks and the LO bias rows
+set wq 0
+foreach units [list $swp $swn $skp $skn] { set wq [expr {max($wq, [rowwidth $units])}] }
+set i 0
+foreach net {vss ifp ifn gn gp dq iq} {
+    set qx($net) [expr {$xq + $wq + 0.8 + $i * 0.9}]
+    incr i
+}
+lassign [capsize $cl 1 1] wl hl
+set xcl [expr {$qx(iq) + 1.5}]
+caparray cl1 $xcl 1.0 CL1 1 $cl
+caparray cl2 $xcl [expr {-1.0 - $hl}] CL2 1 [capcell quad CL2]
+bottab cl1 gp [expr {$xcl + 1.0}] [ty q_swp gp] q_swp,gp
+bottab cl2 gn [expr {$xcl + 1.0}] [ty q_swn gn] q_swn,gn
+toptab cl1 lop [expr {$xcl + $wl + 2.0}] [expr {1.0 + $hl / 2}]
+toptab cl2 lon [expr {$xcl + $wl + 2.0}] [expr {-1.0 - $hl / 2}]
+pin lop metal6 [expr {$xcl + $wl + 2.0}] [ty cl1 lop]
+pin lon metal6 [expr {$xcl + $wl + 2.0}] [ty cl2 lon]
+
+set xlo [expr {$xcl + $wl + 4.0}]
+set ytop_lop [expr {0.5 + [rowheight $lop {vbl vss} {gp dq iq}]}]
+row q_lop n $xlo $ytop_lop $lop {vbl vss} {gp dq iq}
+set ybot_lon [row q_lon n $xlo -0.5 $lon {gn dq iq xq vss} {vbl rxqm}]
+set i 0
+foreach net {vbl vss xq vdd} {
+    set qx(r$net) [expr {$xlo + max([rowwidth $lop], [rowwidth $lon]) + 0.6 + $i * 0.9}]
+    incr i
+}
+
+# IF loads above the quad, their decoupling capacitor beside them; IF leaves at the right edge
+set iftr {ifp ifn il vcmfb}
+set ifrows {}
+set units {}
+foreach u $ifunits {
+    if {[llength $units] && [rowwidth [concat $units [list $u]]] > 48.0} {
+        lappend ifrows $units
+        set units {}
+    }
+    lappend units $u
+}
+lappend ifrows $units
+set y [expr {max($ytop_skp, $ytop_lop) + 1.5}]
+set yif $y
+set wif 0
+set ifnames {}
+set k 0
+foreach units $ifrows {
+    set y [expr {$y + [rowheight $units {vdd} $iftr]}]
+    row if_load$k p $xq $y $units {vdd} $iftr
+    lappend ifnames if_load$k
+    set wif [expr {max($wif, [rowwidth $units])}]
+    set y [expr {$y + 0.3}]
+    incr k
+}
+set yiftop $y
+set ifx(vcmfb) [expr {$xq + $wif + 0.6}]
+set ifx(il) [expr {$ifx(vcmfb) + 0.9}]
+lassign [capsize $cblif 1 1] wbl hbl
+set xbl [expr {$ifx(il) + 2.0}]
+set ybl [expr {$yif + [llength $iftr] * $pitch_track + 1.5}]
+caparray if_cbl $xbl $ybl XCbl 1 $cblif
+bottab if_cbl il [expr {$xbl + $wbl - 1.0}] [ty if_load0 il] if_load0,il
+toptab if_cbl vdd [expr {$xbl + $wbl / 2}] [expr {$ybl + $hbl + 1.5}]
+set xend [expr {max($xbl + $wbl, $qx(rvdd)) + 2.5}]
+
+# gm sinks and degeneration right of the trunks, bias rows and capacitors left of them
+set ygm [expr {min($ycin2, $ycc2, $ybot_ra2, $ybot_rb2) - 1.0}]
+set track(jump,igm) [list [expr {$ygm - 0.4}]]
+set track(jump,dg) [list [expr {$ygm - 1.2}]]
+set xsk [expr {$gmx(s2) + 0.6}]
+set i 0
+foreach net {vss igm dg} {
+    set gmx(sk$net) [expr {$xsk + $i * 0.9}]
+    incr i
+}
+set xsk [expr {$xsk + $i * 0.9 - 0.3}]
+set tops {s1 s2 dg}
+set y [row gm_sink1 n $xsk [expr {$ygm - 2.0}] $sink1 $tops {igm vss}]
+set y [row gm_sink2 n $xsk [expr {$y - 0.3}] $sink2 $tops {igm vss}]
+set ybot_sk [row gm_rs r $xsk [expr {$y - 0.3}] $rs {s1} {s2}]
+
+set wbias [expr {max([rowwidth $gmbias], [rowwidth $gmpb])}]
+set xbias [expr {$gmx(vbg) - 0.6 - $wbias}]
+set y [row gm_bias n $xbias [expr {$ygm - 2.0}] $gmbias {igm vbg dg b3 x gl} {vss}]
+set y [row gm_pbias p $xbias [expr {$y - 0.3}] $gmpb {vdd} {b3 vbg}]
+set gmx(b3) [expr {$xbias - 0.6}]
+set xcap $xa
+set ycap [expr {$y - 2.0}]
 foreach {name inst top bottom} {cff Cff m gl cbn Cbn igm vss cbg Cbg vbg vss} {
     set cell [capcell gm $inst]
     lassign [capsize $cell 1 1] w h
-    capgroup $name $xcap [expr {$ycap - $h}] $inst 1 $cell $top $bottom [expr {$xcap + $w + 2.0}] [expr {$xcap + $w - 1.0}]
-    set xcap [expr {$xcap + $w + 4.5}]
+    caparray $name $xcap [expr {$ycap - $h}] $inst 1 $cell
+    toptab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
+    bottab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
+    set xcap [expr {$xcap + $w + 3.0}]
     set ycap [expr {$ycap - 5.0}]
 }
-set ybot_gm [expr {min($ybot_gm, $ycap - $h)}]
+set ybot_gm [expr {min($ybot_sk, $ycap + 5.0 - $h)}]
 
-# channel between gm and the coupling capacitors
-set xch [expr {$xb + max($wb, $xcap - $xb) + 1.0}]
-set i 0
-foreach net {b3 vbg x m gl dg igm s1 vdd s2 vss} { set gmx($net) [expr {$xch + $i}]; incr i }
-set xc [expr {$xch + $i + 2.0}]
-
-# dp and dn come down beside the rows above the pair; the capacitors reach them in TopMetal1
-set gmx(dp) [expr {$xb + [rowwidth $gmra] + 1.0}]
-foreach units [list $loads $pair] { set gmx(dp) [expr {max($gmx(dp), $xb + [rowwidth $units] + 1.0)}] }
-set gmx(dn) [expr {$gmx(dp) + 2.0}]
-
-# coupling capacitors, mirrored about y = 0
-lassign [capsize $cc 4 2] wc hc
-set gmx(csp) [expr {$xc + $wc - 1.0}]
-set gmx(csn) [expr {$xc + $wc - 3.0}]
-capgroup cc1 $xc 1.0 {Cc1a Cc1b Cc1c Cc1d} 2 $cc dp csp $gmx(dp) $gmx(csp) 3.5 3.5
-capgroup cc2 $xc [expr {-1.0 - $hc}] {Cc2a Cc2b Cc2c Cc2d} 2 $cc dn csn $gmx(dn) $gmx(csn) -3.5 -3.5
-
-# quad: PMOS bias, switches, sinks, bias, gate resistors
-set gmx(gp) [expr {$xc + $wc + 1.5}]
-set xq [expr {$xc + $wc + 3.0}]
-set rows_q [list \
-    q_pbias p $qpb {vdd} {q3 vbl} \
-    q_sw n $sw {ifp vss ifn} {csp gp gn csn} \
-    q_sink n $qsinks {csp csn dq iq} {vss} \
-    q_bias n $qbias {iq dq gp gn q3 vbl xq} {vss} \
-    q_res n $qres {gp gn xq} {vbl vss}]
-set y [expr {[rowheight $qpb {vdd} {q3 vbl}] + [rowheight $sw {ifp vss ifn} {csp gp gn csn}] / 2}]
-set ytop_q $y
-set wq 0
-foreach {name well units top bottom} $rows_q {
-    set y [row $name $well $xq $y $units $top $bottom]
-    set wq [expr {max($wq, [rowwidth $units])}]
-}
-set ybot_q $y
-
-# LO and bias capacitors under the quad; LO enters from below
-set xcap $xq
-set ycap [expr {$ybot_q - 2.0}]
-foreach {name inst top bottom} {cl1 CL1 lop gp cl2 CL2 lon gn cbq Cbq iq vss cbl Cbl vbl vss} {
+# quad bias under the quad, its capacitors stepped so that their tabs clear each other
+set ytq [expr {min($ybot_skn, $ybot_lon) - 1.5}]
+set xqb [expr {max($xq, $xsk + max([rowwidth $sink1], [rowwidth $rs]) + 2.5)}]
+set y [row q_bias n $xqb $ytq $qbias {iq q3 vbl xq} {vss}]
+set y [row q_pbias p $xqb [expr {$y - 0.3}] $qpb {vdd} {q3 vbl}]
+set xcap $xqb
+set ycap [expr {$y - 2.0}]
+foreach {name inst top bottom} {cbq Cbq iq vss cbl Cbl vbl vss} {
     set cell [capcell quad $inst]
     lassign [capsize $cell 1 1] w h
-    capgroup $name $xcap [expr {$ycap - $h}] $inst 1 $cell $top $bottom [expr {$xcap + $w + 2.0}] [expr {$xcap + $w - 1.0}]
-    set xcap [expr {$xcap + $w + 4.5}]
+    caparray $name $xcap [expr {$ycap - $h}] $inst 1 $cell
+    toptab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
+    bottab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
+    set xcap [expr {$xcap + $w + 3.0}]
     set ycap [expr {$ycap - 5.0}]
 }
-pin lop metal6 [lindex $track(cl1,lop) 1] [lindex $track(cl1,lop) 0]
-pin lon metal6 [lindex $track(cl2,lon) 1] [lindex $track(cl2,lon) 0]
-set ybot_q [expr {min($ybot_q, $ycap - $h)}]
-
-set xch2 [expr {$xq + max($wq, $xcap - $xq) + 1.0}]
-set i 0
-foreach net {q3 vbl xq dq gn iq ifp vss ifn vdd} { set quadx($net) [expr {$xch2 + $i}]; incr i }
-
-# IF loads on the right, IF leaves to the right edge
-set xi [expr {$xch2 + $i + 1.0}]
-set yi [rowheight $ifl {vdd} {ifp ifn il vcmfb}]
-set ybot_if [row if_load p $xi [expr {$yi / 2}] $ifl {vdd} {ifp ifn il vcmfb}]
-set wi [rowwidth $ifl]
-set cell [capcell ifload Cbl]
-lassign [capsize $cell 1 1] w h
-capgroup if_cbl $xi [expr {$ybot_if - 2.0 - $h}] XCbl 1 $cell vdd il [expr {$xi + $w + 2.0}] [expr {$xi + $w - 1.0}]
-set xend [expr {$xi + max($wi, $w + 3.0) + 1.0}]
-set ifx(il) [expr {$xend - 0.4}]
-set ifx(vdd) [expr {$xend - 1.2}]
+set ybot_q [expr {$ycap + 5.0 - $h}]
 
 # supply rails above and below everything
-set ytop [expr {max($ytop_gm, $ytop_q, [lindex $track(cin1,rfp) 0] + 20.0) + 1.0}]
-set ybot [expr {min($ybot_gm, $ybot_q, -1.0 - $hin) - 1.5}]
+set ytop [expr {max([lindex $capgeom(cc1) 3], [lindex $capgeom(if_cbl) 3] + 3.0, $yiftop + 1.0) + 1.5}]
+set ybot [expr {min($ybot_gm, $ybot_q) - 1.5}]
 set x0 [expr {$xa - 3.5}]
 hwire metal3 $ytop $x0 $xend 1.0
 hwire metal3 $ybot $x0 $xend 1.0
 set track(rail,vdd) [list $ytop $x0 $xend]
 set track(rail,vss) [list $ybot $x0 $xend]
 
-# trunks
-trunk g1 $gmx(g1) {cin1 gm_pair gm_rb}
-trunk g2 $gmx(g2) {cin2 gm_pair gm_rb}
-trunk s1 $gmx(s1) {gm_pair gm_rs gm_sink}
-trunk s2 $gmx(s2) {gm_pair gm_rs gm_sink}
-trunk b3 $gmx(b3) {gm_load gm_bias}
-trunk dg $gmx(dg) {gm_sink gm_bias}
-trunk x $gmx(x) {gm_bias gm_rb}
-trunk m $gmx(m) {gm_ra cff}
-trunk gl $gmx(gl) {gm_ra gm_load gm_bias cff}
-trunk vbg $gmx(vbg) {gm_load gm_bias gm_rb cbg}
-trunk igm $gmx(igm) {gm_sink gm_bias cbn}
-trunk vss $gmx(vss) {gm_ra gm_pair gm_rb gm_rs gm_sink gm_bias cbn cbg rail}
-trunk vdd $gmx(vdd) {gm_load rail}
-trunk dp $gmx(dp) {gm_ra gm_load gm_pair cc1}
-trunk dn $gmx(dn) {gm_ra gm_load gm_pair cc2}
-trunk csp $gmx(csp) {cc1 q_sw q_sink}
-trunk csn $gmx(csn) {cc2 q_sw q_sink}
-trunk q3 $quadx(q3) {q_pbias q_bias}
-trunk vbl $quadx(vbl) {q_pbias q_bias q_res cbl}
-trunk dq $quadx(dq) {q_sink q_bias}
-trunk xq $quadx(xq) {q_bias q_res}
-trunk gp $gmx(gp) {q_sw q_bias q_res cl1}
-trunk gn $quadx(gn) {q_sw q_bias q_res cl2}
-trunk iq $quadx(iq) {q_sink q_bias cbq}
-trunk ifp $quadx(ifp) {q_sw if_load}
-trunk ifn $quadx(ifn) {q_sw if_load}
-trunk vss $quadx(vss) {q_sw q_sink q_bias q_res cbq cbl rail}
-trunk vdd $quadx(vdd) {q_pbias rail}
-trunk il $ifx(il) {if_load if_cbl}
-trunk vdd $ifx(vdd) {if_load if_cbl rail}
+# gm trunks
+trunk vbg $gmx(vbg) {gm_rb1 gm_rb2 gm_bias gm_pbias cbg}
+trunk m $gmx(m) {gm_rb1 gm_ra1 gm_ra2 cff}
+trunk gl $gmx(gl) {gm_rb1 gm_l1 gm_l2 gm_bias cff}
+trunk vdd $gmx(vdd) {gm_l1 gm_l2 gm_pbias rail}
+trunk vss $gmx(vss) {gm_pair gm_rb2 gm_bias cbn cbg rail}
+trunk x $gmx(x) {gm_rb2 gm_bias}
+trunk igm $gmx(igm) {gm_bias cbn jump}
+trunk dg $gmx(dg) {gm_bias jump}
+trunk s1 $gmx(s1) {gm_pair gm_sink1 gm_sink2 gm_rs}
+trunk s2 $gmx(s2) {gm_pair gm_sink1 gm_sink2 gm_rs}
+trunk vss $gmx(skvss) {gm_sink1 gm_sink2 rail}
+trunk igm $gmx(skigm) {jump gm_sink1 gm_sink2}
+trunk dg $gmx(skdg) {jump gm_sink1 gm_sink2}
+trunk b3 $gmx(b3) {gm_bias gm_pbias}
+
+# quad trunks
+trunk vss $qx(vss) {q_swp q_swn q_skp q_skn q_bias cbq cbl rail}
+trunk ifp $qx(ifp) [concat {q_swp q_swn} $ifnames]
+trunk ifn $qx(ifn) [concat {q_swp q_swn} $ifnames]
+trunk gn $qx(gn) {q_swp q_swn q_lon}
+trunk gp $qx(gp) {q_swp q_swn q_lop}
+trunk dq $qx(dq) {q_skp q_lop q_lon}
+trunk iq $qx(iq) {q_skp q_skn q_lop q_lon q_bias cbq}
+trunk vbl $qx(rvbl) {q_lop q_lon q_bias q_pbias cbl}
+trunk vss $qx(rvss) {q_lop q_lon rail}
+trunk xq $qx(rxq) {q_lon q_bias}
+trunk vdd $qx(rvdd) {q_pbias rail}
+trunk q3 [expr {$xqb - 1.0}] {q_bias q_pbias}
+trunk il $ifx(il) $ifnames
+set ifx(vdd) [expr {$xend - 1.2}]
+trunk vdd $ifx(vdd) [concat $ifnames {if_cbl rail}]
 
 # ports on metal, IF and bias currents at the right edge
+trunk vcmfb $ifx(vcmfb) $ifnames
 foreach net {ifp ifn il vcmfb} {
-    lappend track(if_load,$net) $xend
-    pin $net metal3 $xend [lindex $track(if_load,$net) 0]
+    lappend track(if_load0,$net) $xend
+    pin $net metal3 $xend [ty if_load0 $net]
 }
 # tracks, each from its first to its last connection
 foreach key [array names track] {
     set xs [lrange $track($key) 1 end]
+    if {[llength $xs] < 2} continue
     hwire metal3 [lindex $track($key) 0] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-pin gp metal4 $gmx(gp) [lindex $track(q_sw,gp) 0]
-pin gn metal4 $quadx(gn) [lindex $track(q_sw,gn) 0]
-pin iq metal4 $quadx(iq) [lindex $track(q_sink,iq) 0]
-pin igm metal4 $gmx(igm) [lindex $track(gm_sink,igm) 0]
+pin gp metal4 $qx(gp) [ty q_swp gp]
+pin gn metal4 $qx(gn) [ty q_swn gn]
+pin iq metal4 $qx(iq) [ty q_skp iq]
+pin igm metal4 $gmx(igm) [ty gm_bias igm]
 pin vdd metal3 $xend $ytop
 pin vss metal3 $xend $ybot
 

@@ -187,7 +187,7 @@ C {lab_pin.sym} 1960 1290 0 1 {name=l87 lab=il}
 C {lab_pin.sym} 1920 1320 0 0 {name=l88 lab=y}
 C {lab_pin.sym} 1960 1350 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1960 1320 0 1 {name=l90 lab=vss}
-T {MIL: il = 6.5 I_flat from the same branch as
+T {MIL: il = 5.5 I_flat, 25 uA, from the same branch as
 iq, so il tracks iq over process and
 temperature} 1980 1360 0 0 0.2 0.2 {}
 T {Start-up: injects only while the core is dead; current = v(nsu)/RSU} 2560 -60 0 0 0.3 0.3 {}
