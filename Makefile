@@ -56,14 +56,15 @@ crossings: netlist
 op: netlist
 	bash bench/block/run.sh core_op $(CORNER)
 
-# The Tcl tests, then sign-off on every configuration in signoff/, then the pending list.
-test: tcltest signoff
+# The Tcl tests, the rule script's tests, then sign-off on every configuration in signoff/, then the
+# pending list.
+test: tcltest rules-test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist lay
 	@for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
 	done
@@ -76,7 +77,7 @@ block: netlist
 # generators, sized from the schematics; KLayout then adds the rppd EXTBlock that Magic leaves out.
 # The LVS schematic is gm, quad and ifload under spice/core.spice, without the wire-load estimates.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 LAYNETS := build/xschem/gm.spice build/xschem/quad.spice build/xschem/ifload.spice spice/core.spice
 
 .PHONY: lay lvs pex layout-png
@@ -102,16 +103,14 @@ layout-png: lay
 	klayout -zz -r layout/png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 # Our own measure of LU.b and the wide-line spaces (M1.e/f, Mn.e/f, TM2.bR) on the drawn core.
-# The Python is $(PYTHON_EXE) from the environment or the command line, else the EDA one.
-RULES_PYTHON := $(if $(filter environment% command%,$(origin PYTHON_EXE)),$(PYTHON_EXE),/opt/eda/bin/python)
 
 .PHONY: rules rules-test
 
 rules:
-	$(RULES_PYTHON) layout/rules.py build/layout/core.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/core.gds
 
 rules-test:
-	$(RULES_PYTHON) tests/rules_test.py
+	$(PYTHON_EXE) tests/rules_test.py
 
 clean:
 	rm -rf build

@@ -96,13 +96,13 @@ C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=Cbg w=20u l=20u model=cap_cmim m=
 C {lab_pin.sym} 1280 1070 0 1 {name=l156 lab=vbg}
 C {lab_pin.sym} 1280 1130 0 1 {name=l157 lab=vss}
 T {Cbg: 0.6 pF decoupling of the gate bias} 1340 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP1 w=36u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} -20 1320 0 0 {name=l159 lab=gl}
 C {lab_pin.sym} 20 1350 0 1 {name=l160 lab=dp}
 C {lab_pin.sym} 20 1320 0 1 {name=l161 lab=vdd}
-T {MP1: load: 30 um, no wider than 1.34 mA at ss and 85 C needs with the gate 0.25 V under the drain; its drain is part of the dp budget} 60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=30u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: load: 36 um, so that it passes the pair current with the gate 0.25 V under the drain at ss, even where rppd runs low and the current high; its drain is part of the dp budget} 60 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=MP2 w=36u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1290 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 620 1320 0 0 {name=l163 lab=gl}
 C {lab_pin.sym} 660 1350 0 1 {name=l164 lab=dn}
