@@ -12,7 +12,9 @@ proc readsizes {cell} {
     set f [open $root/build/xschem/$cell.spice]
     foreach line [split [read $f] \n] {
         if {![regexp {^X(\S+)\s.*\s(\S+)\s+w=} $line -> name model]} continue
+        set words [regexp -all -inline {\S+} $line]
         dict set sizes($cell,$name) model $model
+        dict set sizes($cell,$name) nodes [lrange $words 1 [lsearch -exact $words $model]-1]
         foreach {- key value} [regexp -all -inline {\m(w|l|ng|m)=([0-9.eE+-]+)u?} $line] {
             dict set sizes($cell,$name) $key $value
         }
@@ -247,9 +249,11 @@ proc riser {row x y net} {
     lappend track($key) $x
 }
 
-# Capacitor arrays: units with bottom plates (metal5, one sheet) and top plates (TopMetal1 grid) joined
-proc caparray {name x0 y0 units cols cell} {
-    global bbox capgeom
+# Capacitor arrays: units with bottom plates (metal5, one sheet) and top plates (TopMetal1 grid) joined.
+# SOURCE is the schematic cell and one instance, whose node order names the plates.
+proc caparray {name x0 y0 source units cols} {
+    global bbox capgeom capsource
+    set cell [capcell {*}$source]
     set side [expr {[lindex $bbox($cell) 2] * 2}]
     set step [expr {$side + 1.0}]
     set rows [expr {([llength $units] + $cols - 1) / $cols}]
@@ -276,6 +280,7 @@ proc caparray {name x0 y0 units cols cell} {
         rect metal6 $xa [expr {$yc - 1.0}] $xb [expr {$yc + 1.0}]
     }
     set capgeom($name) [list $x0 $y0 $x1 $y1 $xa $xb $ya $yb]
+    set capsource($name) $source
 }
 proc capsize {cell n cols} {
     global bbox
@@ -289,28 +294,41 @@ proc tabtrack {name net x y key} {
     if {$key eq ""} { set track($name,$net) [list $y $x] } else { lappend track($key) $x }
 }
 
-# Top plate tab: TopMetal1 into the grid from the side, or along a column from below or above
-proc toptab {name net x y {key {}}} {
+# Join NET to its plate at x y: the schematic's first node is the top plate, the second the bottom
+proc captab {name net x y {key {}}} {
+    global sizes capsource
+    lassign $capsource($name) cell inst
+    switch [lsearch -exact [dict get $sizes($cell,$inst) nodes] $net] {
+        0 { toptab $name $net $x $y $key }
+        1 { bottab $name $net $x $y $key }
+        default { error "$cell $inst has no plate on $net" }
+    }
+}
+
+# Top plate tab: TopMetal1 from x y to the nearest grid bar, the TopVia1 pad clear of the metal5 sheet
+proc toptab {name net x y key} {
     global capgeom
     lassign $capgeom($name) x0 y0 x1 y1 xa xb ya yb
-    if {$y < $y0 || $y > $y1} {
-        set ye [expr {$y < $y0 ? $ya : $yb}]
-        rect metal6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $ye
-    } else {
-        set xe [expr {$x < $x0 ? $xa : $xb}]
-        rect metal6 $x [expr {$y - 1.0}] $xe [expr {$y + 1.0}]
+    if {$x > $x0 - 0.8 && $x < $x1 + 0.8 && $y > $y0 - 0.8 && $y < $y1 + 0.8} {
+        error "$name: top plate tab for $net at $x $y lies on the bottom plate"
     }
+    set xe [expr {min(max($x, $xa), $xb)}]
+    set ye [expr {min(max($y, $ya), $yb)}]
+    rect metal6 [expr {min($x, $xe) - 1.0}] [expr {$y - 1.0}] [expr {max($x, $xe) + 1.0}] [expr {$y + 1.0}]
+    rect metal6 [expr {$xe - 1.0}] [expr {min($y, $ye) - 1.0}] [expr {$xe + 1.0}] [expr {max($y, $ye) + 1.0}]
     via 5 $x $y
     stack 3 5 $x $y
     tabtrack $name $net $x $y $key
 }
 
 # Bottom plate tab: through metal4 from the sheet, with a metal5 stub where x y lies outside it
-proc bottab {name net x y {key {}}} {
+proc bottab {name net x y key} {
     global capgeom
     lassign $capgeom($name) x0 y0 x1 y1
-    if {$y < $y0} { rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] $y0 }
-    if {$y > $y1} { rect metal5 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$y + 0.5}] }
+    set xe [expr {min(max($x, $x0 + 0.5), $x1 - 0.5)}]
+    set ye [expr {min(max($y, $y0 + 0.5), $y1 - 0.5)}]
+    rect metal5 [expr {min($x, $xe) - 0.5}] [expr {$y - 0.5}] [expr {max($x, $xe) + 0.5}] [expr {$y + 0.5}]
+    rect metal5 [expr {$xe - 0.5}] [expr {min($y, $ye) - 0.5}] [expr {$xe + 0.5}] [expr {max($y, $ye) + 0.5}]
     stack 3 5 $x $y
     tabtrack $name $net $x $y $key
 }
@@ -476,25 +494,25 @@ set ybot_rb2 [row gm_rb2 r $xrb $y $rb2 {vss x} {vbg rxm}]
 # coupling capacitors over and under the loads, mirrored; dp and dn rise to them in metal4
 set ycc1 [expr {$ytop_l1 + 1.0}]
 set ycc2 [expr {$ybot_l2 - 1.0 - $hc}]
-caparray cc1 $xcc $ycc1 {Cc1a Cc1b Cc1c Cc1d} 2 $cc
-caparray cc2 $xcc $ycc2 {Cc2a Cc2b Cc2c Cc2d} 2 $cc
+caparray cc1 $xcc $ycc1 {quad Cc1a} {Cc1a Cc1b Cc1c Cc1d} 2
+caparray cc2 $xcc $ycc2 {quad Cc2a} {Cc2a Cc2b Cc2c Cc2d} 2
 set xdp [lindex $capgeom(cc1) 5]
-toptab cc1 dp $xdp [expr {$ycc1 - 2.0}]
-toptab cc2 dn $xdp [expr {$ycc2 + $hc + 2.0}]
+captab cc1 dp $xdp [expr {$ycc1 - 2.0}]
+captab cc2 dn $xdp [expr {$ycc2 + $hc + 2.0}]
 trunk dp $xdp {gm_pair cc1}
 trunk dn $xdp {gm_pair cc2}
 
-# input capacitors at the left, their bottom plates on the gate tracks
+# input capacitors at the left: the RF pins on one side, the gate tracks on the other
 set ycin1 1.0
 set ycin2 [expr {-1.0 - $hin}]
-caparray cin1 $xa $ycin1 {Cin1a Cin1b Cin1c Cin1d} 2 $cin
-caparray cin2 $xa $ycin2 {Cin2a Cin2b Cin2c Cin2d} 2 $cin
-toptab cin1 rfp [expr {$xa - 2.0}] [lindex $capgeom(cin1) 6]
-toptab cin2 rfn [expr {$xa - 2.0}] [lindex $capgeom(cin2) 7]
-bottab cin1 g1 [expr {$xa + $win - 1.0}] [ty gm_pair g1] gm_pair,g1
-bottab cin2 g2 [expr {$xa + $win - 1.0}] [ty gm_pair g2] gm_pair,g2
-pin rfp metal6 [expr {$xa - 2.0}] [ty cin1 rfp]
-pin rfn metal6 [expr {$xa - 2.0}] [ty cin2 rfn]
+caparray cin1 $xa $ycin1 {gm Cin1a} {Cin1a Cin1b Cin1c Cin1d} 2
+caparray cin2 $xa $ycin2 {gm Cin2a} {Cin2a Cin2b Cin2c Cin2d} 2
+captab cin1 rfp [expr {$xa - 2.0}] [lindex $capgeom(cin1) 6]
+captab cin2 rfn [expr {$xa - 2.0}] [lindex $capgeom(cin2) 7]
+captab cin1 g1 [expr {$xa + $win + 2.0}] [ty gm_pair g1] gm_pair,g1
+captab cin2 g2 [expr {$xa + $win + 2.0}] [ty gm_pair g2] gm_pair,g2
+pin rfp metal5 [expr {$xa - 2.0}] [ty cin1 rfp]
+pin rfn metal5 [expr {$xa - 2.0}] [ty cin2 rfn]
 
 # quad: switch rows on the axis, sinks outside, sharing the common-source track with Cc
 set xq [expr {$xcc + $wc + 2.0}]
@@ -509,8 +527,8 @@ set share(q_skn,csn) q_swn
 set ytop_skp [expr {$ytop_swp + 0.3 + [rowheight $skp {vss iq dq} {}]}]
 row q_skp n $xq $ytop_skp $skp {vss iq dq} {}
 set ybot_skn [row q_skn n $xq [expr {$ybot_swn - 0.3}] $skn {} {iq vss}]
-bottab cc1 csp [expr {$xcc + $wc - 0.5}] [ty q_swp csp] q_swp,csp
-bottab cc2 csn [expr {$xcc + $wc - 0.5}] [ty q_swn csn] q_swn,csn
+captab cc1 csp [expr {$xcc + $wc - 0.5}] [ty q_swp csp] q_swp,csp
+captab cc2 csn [expr {$xcc + $wc - 0.5}] [ty q_swn csn] q_swn,csn
 
 # quad trunks, then the LO capacitors on the gate tracks and the LO bias rows
 set wq 0
@@ -522,12 +540,12 @@ foreach net {vss ifp ifn gn gp dq iq} {
 }
 lassign [capsize $cl 1 1] wl hl
 set xcl [expr {$qx(iq) + 1.5}]
-caparray cl1 $xcl 1.0 CL1 1 $cl
-caparray cl2 $xcl [expr {-1.0 - $hl}] CL2 1 [capcell quad CL2]
-bottab cl1 gp [expr {$xcl + 1.0}] [ty q_swp gp] q_swp,gp
-bottab cl2 gn [expr {$xcl + 1.0}] [ty q_swn gn] q_swn,gn
-toptab cl1 lop [expr {$xcl + $wl + 2.0}] [expr {1.0 + $hl / 2}]
-toptab cl2 lon [expr {$xcl + $wl + 2.0}] [expr {-1.0 - $hl / 2}]
+caparray cl1 $xcl 1.0 {quad CL1} CL1 1
+caparray cl2 $xcl [expr {-1.0 - $hl}] {quad CL2} CL2 1
+captab cl1 gp [expr {$xcl + 1.0}] [ty q_swp gp] q_swp,gp
+captab cl2 gn [expr {$xcl + 1.0}] [ty q_swn gn] q_swn,gn
+captab cl1 lop [expr {$xcl + $wl + 2.0}] [expr {1.0 + $hl / 2}]
+captab cl2 lon [expr {$xcl + $wl + 2.0}] [expr {-1.0 - $hl / 2}]
 pin lop metal6 [expr {$xcl + $wl + 2.0}] [ty cl1 lop]
 pin lon metal6 [expr {$xcl + $wl + 2.0}] [ty cl2 lon]
 
@@ -572,9 +590,10 @@ set ifx(il) [expr {$ifx(vcmfb) + 0.9}]
 lassign [capsize $cblif 1 1] wbl hbl
 set xbl [expr {$ifx(il) + 2.0}]
 set ybl [expr {$yif + [llength $iftr] * $pitch_track + 1.5}]
-caparray if_cbl $xbl $ybl XCbl 1 $cblif
-bottab if_cbl il [expr {$xbl + $wbl - 1.0}] [ty if_load0 il] if_load0,il
-toptab if_cbl vdd [expr {$xbl + $wbl / 2}] [expr {$ybl + $hbl + 1.5}]
+caparray if_cbl $xbl $ybl {ifload Cbl} XCbl 1
+# Tab il onto its own trunk, left of the capacitor: the quad's vdd trunk runs under its right edge.
+captab if_cbl il $ifx(il) [ty if_load0 il] if_load0,il
+captab if_cbl vdd [expr {$xbl + $wbl / 2}] [expr {$ybl + $hbl + 1.5}]
 set xend [expr {max($xbl + $wbl, $qx(rvdd)) + 2.5}]
 
 # gm sinks and degeneration right of the trunks, bias rows and capacitors left of them
@@ -601,11 +620,10 @@ set gmx(b3) [expr {$xbias - 0.6}]
 set xcap $xa
 set ycap [expr {$y - 2.0}]
 foreach {name inst top bottom} {cff Cff m gl cbn Cbn igm vss cbg Cbg vbg vss} {
-    set cell [capcell gm $inst]
-    lassign [capsize $cell 1 1] w h
-    caparray $name $xcap [expr {$ycap - $h}] $inst 1 $cell
-    toptab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
-    bottab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
+    lassign [capsize [capcell gm $inst] 1 1] w h
+    caparray $name $xcap [expr {$ycap - $h}] [list gm $inst] $inst 1
+    captab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
+    captab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
     set xcap [expr {$xcap + $w + 3.0}]
     set ycap [expr {$ycap - 5.0}]
 }
@@ -619,11 +637,10 @@ set y [row q_pbias p $xqb [expr {$y - 0.3}] $qpb {vdd} {q3 vbl}]
 set xcap $xqb
 set ycap [expr {$y - 2.0}]
 foreach {name inst top bottom} {cbq Cbq iq vss cbl Cbl vbl vss} {
-    set cell [capcell quad $inst]
-    lassign [capsize $cell 1 1] w h
-    caparray $name $xcap [expr {$ycap - $h}] $inst 1 $cell
-    toptab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
-    bottab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
+    lassign [capsize [capcell quad $inst] 1 1] w h
+    caparray $name $xcap [expr {$ycap - $h}] [list quad $inst] $inst 1
+    captab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
+    captab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
     set xcap [expr {$xcap + $w + 3.0}]
     set ycap [expr {$ycap - 5.0}]
 }
