@@ -8,6 +8,8 @@ SEED    ?= 0
 CELLS   := gm quad ifload cmfb bias trim
 NETS    := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG  := signoff/ulu_fold.toml
+# One thread a simulation: the OSDI models otherwise take every core, and runs in parallel fight.
+export OMP_NUM_THREADS := 1
 
 .PHONY: netlist sim trim sweep crossings op test tcltest signoff block clean
 

@@ -11,11 +11,11 @@ C {iopin.sym} -200 -320 0 0 {name=p2 lab=vcmfb}
 C {iopin.sym} -200 -300 0 0 {name=p3 lab=icm}
 C {iopin.sym} -200 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -260 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rs1 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rs1 w=0.5u l=154u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l100 lab=ifp}
 C {lab_pin.sym} 0 30 0 1 {name=l101 lab=cm}
-T {Rs1: 40 kohm CM sense, 2.5% of the 1 kohm side load. No bypass cmim: with MC1's gate the sense pole is near 0.4 GHz, and the IF nodes carry 54 fF less each} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=Rs2 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rs1: 80 kohm CM sense, 1.2% of the 1 kohm side load. No bypass cmim: with MC1's gate the sense pole is near 0.2 GHz, well above the 20 to 45 MHz crossover} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=Rs2 w=0.5u l=154u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -30 0 1 {name=l102 lab=ifn}
 C {lab_pin.sym} 640 30 0 1 {name=l103 lab=cm}
 T {Rs2: as XRs1} 700 -20 0 0 0.2 0.2 {}

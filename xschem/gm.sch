@@ -32,10 +32,10 @@ C {lab_pin.sym} 1260 220 0 0 {name=l113 lab=g2}
 C {lab_pin.sym} 1300 250 0 1 {name=l114 lab=s2}
 C {lab_pin.sym} 1300 220 0 1 {name=l115 lab=vss}
 T {M2: as XM1} 1340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=Rs w=40u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=Rs w=80u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 410 0 1 {name=l116 lab=s1}
 C {lab_pin.sym} 0 470 0 1 {name=l117 lab=s2}
-T {Rs: about 10 ohm between the sinks: gm Rs/2 about 0.07; sets IIP3 near -3 dBm with 5 dB margin to -8 dBm} 60 420 0 0 0.2 0.2 {}
+T {Rs: about 5 ohm between the sinks: light degeneration, IIP3 near -3.5 dBm against the -8 dBm limit; wider costs gain for linearity we have} 60 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M3 w=480u l=0.6u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l118 lab=s1}
 C {lab_pin.sym} 620 440 0 0 {name=l119 lab=igm}
@@ -130,19 +130,19 @@ C {lab_pin.sym} -20 1760 0 0 {name=l175 lab=igm}
 C {lab_pin.sym} 20 1790 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 20 1760 0 1 {name=l177 lab=vss}
 T {Mt: tap sink, igm x 4/20, tracks the trimmed current} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1760 0 0 {name=Cwdp C=45f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 1760 0 0 {name=Cwdp C=58f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 640 1730 0 1 {name=l178 lab=dp}
 C {lab_pin.sym} 640 1790 0 1 {name=l179 lab=vss}
 T {Cwdp: wire and in-cell load of dp, from the extracted core} 700 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1760 0 0 {name=Cwdn C=45f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1280 1760 0 0 {name=Cwdn C=58f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1280 1730 0 1 {name=l180 lab=dn}
 C {lab_pin.sym} 1280 1790 0 1 {name=l181 lab=vss}
 T {Cwdn: as Cwdp} 1340 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=Cwg1 C=25f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=Cwg1 C=40f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1950 0 1 {name=l182 lab=g1}
 C {lab_pin.sym} 0 2010 0 1 {name=l183 lab=vss}
 T {Cwg1: wire load of the gate net, from the extracted core} 60 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=Cwg2 C=25f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=Cwg2 C=40f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 640 1950 0 1 {name=l184 lab=g2}
 C {lab_pin.sym} 640 2010 0 1 {name=l185 lab=vss}
 T {Cwg2: as Cwg1} 700 1960 0 0 0.2 0.2 {}

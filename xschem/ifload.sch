@@ -10,23 +10,23 @@ C {iopin.sym} -200 -340 0 0 {name=p1 lab=ifn}
 C {iopin.sym} -200 -320 0 0 {name=p2 lab=vcmfb}
 C {iopin.sym} -200 -300 0 0 {name=p3 lab=il}
 C {iopin.sym} -200 -280 0 0 {name=p4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPL w=6u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPL w=12u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l101 lab=il}
 C {lab_pin.sym} 20 30 0 1 {name=l102 lab=il}
 C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vdd}
-T {MPL: il diode, 30 uA from the temperature-flat branch that also feeds the quad sinks; three 2 um fingers} 60 -20 0 0 0.2 0.2 {}
+T {MPL: il diode, 25 uA from the temperature-flat branch that also feeds the quad sinks; three 4 um fingers at L=1u} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cbl w=20u l=20u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} 640 30 0 1 {name=l105 lab=il}
 T {Cbl: 0.6 pF: holds the load gates against IF-node ripple coupled through Cgd} 700 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MF1 w=108u l=0.5u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MF1 w=216u l=1u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l106 lab=vdd}
 C {lab_pin.sym} 1260 0 0 0 {name=l107 lab=il}
 C {lab_pin.sym} 1300 30 0 1 {name=l108 lab=ifp}
 C {lab_pin.sym} 1300 0 0 1 {name=l109 lab=vdd}
-T {MF1: fixed load, 18 x MPL, 0.52 mA. 54 fingers for vdsat 0.26 V at ss, 85 C, out of triode at the -20 dBm IF peak under a 0.64 vdd common mode; L=0.5u for r_o near 10 kohm} 1340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MF2 w=108u l=0.5u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MF1: fixed load, 18 x MPL, 0.45 mA. 54 fingers of 4 um at L=1u: vdsat 0.26 V at ss, 85 C, out of triode at the -20 dBm IF peak under a 0.64 vdd common mode, and r_o near 20 kohm against the 1 kohm side load} 1340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MF2 w=216u l=1u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} -20 220 0 0 {name=l111 lab=il}
 C {lab_pin.sym} 20 250 0 1 {name=l112 lab=ifn}

@@ -16,25 +16,25 @@ C {iopin.sym} -200 -220 0 0 {name=p7 lab=ifn}
 C {iopin.sym} -200 -200 0 0 {name=p8 lab=iq}
 C {iopin.sym} -200 -180 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -200 -160 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l104 lab=ifp}
 C {lab_pin.sym} 1260 0 0 0 {name=l105 lab=gp}
 C {lab_pin.sym} 1300 30 0 1 {name=l106 lab=csp}
 C {lab_pin.sym} 1300 0 0 1 {name=l107 lab=vss}
-T {M5: switch: 0.6 mA peak at 19 uA/um, gm+gmb about 9 mS against about 80 fF at csp} 1340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M6 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5: switch: 0.5 mA peak at 12.5 uA/um, weak to moderate inversion for the most gm against csp} 1340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M6 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l108 lab=ifn}
 C {lab_pin.sym} -20 220 0 0 {name=l109 lab=gn}
 C {lab_pin.sym} 20 250 0 1 {name=l110 lab=csp}
 C {lab_pin.sym} 20 220 0 1 {name=l111 lab=vss}
 T {M6: as XM5} 60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=M7 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=M7 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 190 0 1 {name=l112 lab=ifn}
 C {lab_pin.sym} 620 220 0 0 {name=l113 lab=gp}
 C {lab_pin.sym} 660 250 0 1 {name=l114 lab=csn}
 C {lab_pin.sym} 660 220 0 1 {name=l115 lab=vss}
 T {M7: as XM5} 700 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 220 0 0 {name=M8 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 220 0 0 {name=M8 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 190 0 1 {name=l116 lab=ifp}
 C {lab_pin.sym} 1260 220 0 0 {name=l117 lab=gn}
 C {lab_pin.sym} 1300 250 0 1 {name=l118 lab=csn}
@@ -100,11 +100,11 @@ C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=Cbl w=20u l=20u model=cap_cmim m=1
 C {lab_pin.sym} 640 1070 0 1 {name=l158 lab=vbl}
 C {lab_pin.sym} 640 1130 0 1 {name=l159 lab=vss}
 T {Cbl: 0.6 pF decoupling of the LO bias} 700 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=CL1 w=17u l=17u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1100 0 0 {name=CL1 w=21u l=21u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l160 lab=lop}
 C {lab_pin.sym} 1280 1130 0 1 {name=l161 lab=gp}
-T {CL1: 0.43 pF LO coupling: about 0.35 V peak at each gate from the 0 dBm port, for fast switching at 0.5 mA a side} 1340 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CL2 w=17u l=17u model=cap_cmim m=1 spiceprefix=X}
+T {CL1: 0.66 pF LO coupling: about 0.4 V peak at each gate from the 0 dBm port, for fast switching at 0.5 mA a side} 1340 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CL2 w=21u l=21u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1290 0 1 {name=l162 lab=lon}
 C {lab_pin.sym} 0 1350 0 1 {name=l163 lab=gn}
 T {CL2: as XCL1} 60 1300 0 0 0.2 0.2 {}
@@ -116,19 +116,19 @@ C {sg13g2_pr/rppd.sym} 1280 1320 0 0 {name=RL2 w=0.5u l=19u model=rppd body=vss 
 C {lab_pin.sym} 1280 1290 0 1 {name=l166 lab=gn}
 C {lab_pin.sym} 1280 1350 0 1 {name=l167 lab=vbl}
 T {RL2: as XRL1} 1340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=Cwcp C=50f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=Cwcp C=62f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1510 0 1 {name=l168 lab=csp}
 C {lab_pin.sym} 0 1570 0 1 {name=l169 lab=vss}
 T {Cwcp: Cc bottom-plate, in-cell and wire load of csp, from the extracted core} 60 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=Cwcn C=50f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=Cwcn C=62f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 640 1510 0 1 {name=l170 lab=csn}
 C {lab_pin.sym} 640 1570 0 1 {name=l171 lab=vss}
 T {Cwcn: as XCwcp} 700 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1540 0 0 {name=Cwgp C=28f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1280 1540 0 0 {name=Cwgp C=29f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1280 1510 0 1 {name=l172 lab=gp}
 C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=vss}
 T {Cwgp: wire load of gp, from the extracted core} 1340 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=Cwgn C=28f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=Cwgn C=29f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 1 {name=l174 lab=gn}
 C {lab_pin.sym} 0 1790 0 1 {name=l175 lab=vss}
 T {Cwgn: as Cwgp} 60 1740 0 0 0.2 0.2 {}
