@@ -694,11 +694,12 @@ foreach net {ifp ifn il vcmfb} {
     lappend track(if_load0,$net) $xend
     pin $net metal3 $xend [ty if_load0 $net]
 }
-# tracks, each from its first to its last connection
+# tracks, each from its first to its last connection; as wide as a via pad, so that two pads close
+# together leave no notch
 foreach key [array names track] {
     set xs [lrange $track($key) 1 end]
     if {[llength $xs] < 2} continue
-    hwire metal3 [lindex $track($key) 0] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    hwire metal3 [lindex $track($key) 0] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.38
 }
 
 pin gp metal4 $qx(gp) [ty q_swp gp]
