@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # The whole mixer at one corner of the sign-off configuration (tt ss_hot ss_cold ff_cold), code 1000,
 # -30 dBm: prints the gain from the IF spectrum and the supply power.
-sim: netlist
+sim: netlist lay
 	signoff sim $(CONFIG) mixer --corner $(CORNER)
 
 # The production trim procedure at a corner (tt ss ff, or a sign-off corner name) and a mismatch seed

@@ -345,6 +345,9 @@ proc trim::run_trim {ctx} {
     foreach {k v} $f {
         append text "$k = $v\n"
     }
+    set view [expr {[regexp -line {^\* core, extracted by Magic} [Read [dict get $ctx netlist] netlist]]
+                    ? "extracted" : "schematic"}]
+    append text "# core $view\n"
     append text "# code [search::bits $code]"
     append text " (searched [join [lmap c [dict get $s order] {search::bits $c}] { }])\n"
     return $text

@@ -11,64 +11,112 @@ common mode keep their bias.
                     ▲ igm              ▲ iq   │ ifp,ifn ──▶ pins (2 kohm diff, 0.5 pF each)
     trim3..0 ─▶ [trim] ◀ itrim [bias] ─┴ icm, il
                                           ├─▶ [cmfb] ─ vcmfb ─▶ [ifload] ◀─ il
-                                          └ (ifload: fixed PMOS loads, 85 %, plus steered ones, 15 %)
+                                          └ (ifload: fixed PMOS loads, about 80 %, plus steered ones)
 
     .subckt ulu_fold rfp rfn lop lon ifp ifn trim3 trim2 trim1 trim0 vdd vss
 
 The six leaf blocks are xschem schematics in `xschem/` (gm, quad, ifload, cmfb, bias, trim), with the
-reason for each size beside the device; `spice/core.spice` (gm + quad + ifload, the part to be drawn)
-and `spice/ulu_fold.spice` (core + cmfb + bias + trim, with estimated wire loads) are hand-written
-SPICE above them. Benches are plain ngspice decks in `bench/`; the production trim procedure is Tcl
-in `trim/`.
+reason for each size beside the device. `spice/core.spice` (gm + quad + ifload) and
+`spice/ulu_fold.spice` (core + cmfb + bias + trim, with estimated wire loads between the blocks) are
+hand-written SPICE above them. The core is drawn by one Magic Tcl script, `layout/core.tcl`, with the
+kit's device generators; it reads every size from the schematics' netlists, so a resized device needs
+no edit of the script. Benches are plain ngspice decks in `bench/`; the production trim procedure is
+Tcl in `trim/`.
+
+## Pins
+
+| pin | use |
+|---|---|
+| rfp, rfn | RF in, AC-coupled inside; the source needs no DC |
+| lop, lon | LO in, 0 dBm, AC-coupled inside |
+| ifp, ifn | IF out, common mode 0.64 vdd held by the CMFB; load 2 kohm differential, 0.5 pF each pin |
+| trim3..trim0 | static CMOS inputs, trim3 the MSB; default 1000 |
+| vdd, vss | 1.08 to 1.32 V; one ground |
+
+## Layout of the core
+
+The core (transconductor, Cin, Cc, quad and IF loads) is 53,699 um2 (bounding box, from
+`signoff run signoff/core.toml`, which ends SIGNOFF PASS: zero DRC errors, LVS match, and
+gain_extracted met at every corner). The pair sits on the symmetry axis with its loads and Cc right
+at dp and dn; each quad half sits beside its Cc, so the common-source nets run from the Cc bottom
+plate straight into the switch and sink rows. Rows are common-centroid with dummies, each NMOS group
+has a ptap ring and each PMOS group an ntap ring. Our own KLayout script (`make rules`) measures the
+worst LU.b tie distance at 6.82 um (limit 20 um) and finds no wide-line space under its rule.
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
-From `signoff run signoff/ulu_fold.toml`, 2026-12-24, on the **schematic** (no block is drawn yet;
-every figure below is from the transistor schematic with estimated wire loads, none from an extracted
-layout or the model). Corners: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V, rppd/cmim wcs), ss_cold
+Figures from 2026-12-25. *Extracted* is `signoff run signoff/ulu_fold.toml`: the core extracted from
+its layout (Magic, capacitance), cmfb, bias and trim as their schematics. signoff's table labels
+these rows "on the schematic" because those three blocks have no layout; the core in every run is
+the extracted one, and the trim prints `# core extracted`. *Schematic* is
+`signoff sim signoff/ulu_fold.toml mixer trim iip3 cmfb --schematic`: every block from its schematic,
+without wire loads. Corners: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V, rppd and cmim wcs), ss_cold
 (-40 C, 1.08 V, wcs), ff_cold (-40 C, 1.32 V, bcs).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+| row | limit | view | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| mix_typical (gain, code 1000) | >= 8 dB | 10.80 | | | | mixer |
-| mix (gain, code 1000) | >= 0 dB | 10.80 | 9.43 | 9.55 | 11.38 | mixer |
-| gain_trimmed (27 C, 1.2 V; code) | 9.5 to 10.5 dB | 9.99 (0101) | 9.91 (0110) | 9.91 (0110) | 10.17 (0011) | trim |
-| gain_after_trim (corner's vdd, temp) | 8 to 12 dB | 9.99 | 8.98 | 9.01 | 9.88 | trim |
-| gain_trimmed_mismatch, 6 seeds | 9.5 to 10.5 dB | 9.87 to 10.12 | | | | trim |
-| compression (-20 vs -30 dBm) | >= -1 dB | -0.21 | -0.29 | -0.25 | -0.20 | trim |
-| iip3 | >= -8 dBm | -4.22 | | | | iip3 |
-| cmfb_phase_margin (worst LO state) | >= 55 deg | 87.0 | 123.3 | 86.0 | 69.1 | cmfb |
-| power (after trim) | <= 4.6 mW | 4.42 | | | | trim |
-| startup (I_REF 20 us after the ramp, worse ramp) | >= 5 uA | 20.3 | 22.5 | 12.9 | 17.5 | startup |
-| model_gain | <= 1 dB | not built (pending) | | | | model |
-| nf_dsb (stretch, estimate from .noise) | <= 14 dB | 15.21 (missed) | | | | nf |
-| band_flatness (stretch) | <= 2 dB | 0.31 | | | | band |
-| gain_before_trim (reported, code 1000, 27 C, 1.2 V) | | 10.80 | 10.43 | 10.43 | 11.53 | trim |
+| mix_typical, mix (gain at code 1000) | >= 8 (tt), >= 0 | extracted | 9.96 | 9.30 | 8.74 | 10.39 |
+| | | schematic | 12.18 | 11.56 | 10.97 | 12.52 |
+| gain_extracted (core sign-off, code 1000) | >= 8 | extracted | 9.96 | 9.30 | 8.74 | 10.39 |
+| lub_worst_um, wide_space_worst_um (own rows) | <= 20 um, >= 0 | layout | 6.82, 1.0 | | | |
+| gain_trimmed (27 C, 1.2 V; code) | 9.5 to 10.5 | extracted | 9.96 (1000) | 10.08 (1010) | 10.08 (1010) | 10.07 (0101) |
+| | | schematic | 9.89 (0001) | 9.96 (0010) | 9.96 (0010) | 10.39 (0000, clamped) |
+| gain_after_trim (corner's vdd, temp) | 8 to 12 | extracted | 9.96 | 9.72 | 9.25 | 9.49 |
+| | | schematic | 9.89 | 9.84 | 9.04 | 9.86 |
+| gain_trimmed_mismatch, 6 samples | 9.5 to 10.5 | extracted | 9.86 to 10.11 | | | |
+| | | schematic | 9.81 to 10.15 | | | |
+| compression (-20 vs -30 dBm) | >= -1 | extracted | -0.18 | -0.22 | -0.24 | -0.17 |
+| | | schematic | -0.21 | -0.25 | -0.30 | -0.21 |
+| iip3 | >= -8 dBm | extracted | -3.18 | | | |
+| | | schematic | -4.53 | | | |
+| cmfb_phase_margin (worst LO state) | >= 55 deg | extracted | 85.4 | 88.9 | 89.5 | 76.7 |
+| cmfb_loop_gain (own row) | >= 20 dB | extracted | 39.8 | 37.1 | 40.2 | 42.2 |
+| cmfb_cm_error (own row) | <= 20 mV | extracted | 7.6 | 7.5 | 5.2 | 7.7 |
+| power (after trim) | <= 4.6 mW | extracted | 4.49 | | | |
+| | | schematic | 3.41 | | | |
+| startup (I_REF 20 us after the ramp) | >= 5 uA | extracted | 10.1 | 11.2 | 6.4 | 8.7 |
+| model_gain | <= 1 dB | | not built (pending) | | | |
+| nf_dsb (stretch, estimate from .noise) | <= 14 dB | extracted | 17.68 (missed) | | | |
+| band_flatness (stretch) | <= 2 dB | extracted | 0.55 | | | |
+| gain_before_trim (reported, code 1000) | | extracted | 9.96 | 9.57 | 9.57 | 10.96 |
+| core_area (reported) | | layout | 53,699 um2 | | | |
 
-The sign-off verdict of that run is SIGNOFF OPEN: every item that fails (today model_gain, whose
-model is not built) is on the pending list `signoff/pending`, which also names every part not built
-yet and every project budget not yet met. The design-review findings and the runs that show them
-fixed are in `doc/review.md`; design failures met on the way, with cause and fix, in
-`doc/failures.md`; the gain against every trim code in `doc/gain_vs_code_tt.md`, `doc/gain_vs_code_ss.md` and
-`doc/gain_vs_code_ff.md` (schematic, 27 C and 1.2 V, from `make sweep`).
+The schematic without wire loads has 2.2 dB more gain than the extracted core. The trim range is
+centred for the extracted core, so the schematic search at ff reaches the bottom of the range (code
+0000, range_end -1) and still lands within the row. The device rows of `signoff/schematic.toml`
+(operating points need device probes, so they run on the schematic) give a least sink and pair margin
+of 134.9 mV at tt and 54.6 mV at ss_cold, and an IF-load margin of 29.5 mV at ss_hot with the
+-20 dBm IF peaks. `make crossings` runs each block's shortest bench at the crossings of the ranges
+(doc/crossings.md); every figure there meets its row. The gain at every code is in
+doc/gain_vs_code_tt.md, doc/gain_vs_code_ss.md and doc/gain_vs_code_ff.md (`make sweep`, schematic
+with the drawn core's node loads).
+
+The sign-off verdict is SIGNOFF OPEN: the one failing row, model_gain, waits for the model and is on
+`signoff/pending`, which also lists the parts not built and the project budgets not met. The design
+review, with the run that shows each finding, is doc/design_review.rst; design failures met on the way
+are in doc/failures.md. The operating points of the mixer and cmfb benches converge only through
+ngspice's transient fallback at some corners (signoff notes it); their figures are taken from there.
 
 ## Use
 
 On a fresh machine (Debian, with the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`):
 
-    make sim        # netlists the schematics, runs the whole mixer at CORNER=tt, prints the gain
-    make test       # the Tcl tests, sign-off on every configuration in signoff/, the pending list
+    make sim        # netlists the schematics, draws the core, runs the whole mixer at CORNER=tt
+    make test       # Tcl tests, the rule script's tests, sign-off on every configuration in signoff/
 
-Other targets: `make trim CORNER=tt SEED=0` (the production trim procedure: search at 27 C and
-1.2 V, hold at the corner), `make sweep CORNER=tt` (gain at every code, written to
-`doc/gain_vs_code_tt.md`), `make op CORNER=tt` (operating-point margins of every sink, pair device,
-switch and load), `make block B=gm_split CORNER=tt` (a block bench of `bench/block/`).
+Other targets: `make trim CORNER=tt SEED=0` (the trim procedure on the schematics: search at 27 C and
+1.2 V, hold at the corner), `make sweep CORNER=tt` (gain at every code), `make crossings`, `make op`,
+`make block B=gm_split CORNER=tt` (a block bench of `bench/block/`), `make lay` (draws
+build/layout/core.gds), `make lvs` (signoff's DRC and LVS of the core), `make pex` (the extracted
+netlist, build/extracted/core.spice), `make rules` and `make layout-png`.
 CI is `.ci/run`: it installs what is missing, runs `make test` and prints each bench's run time.
 
 ## Tools the project needs
 
-- `signoff`, the machine's sign-off command: `make test` calls `signoff run signoff/ulu_fold.toml`.
-  Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
-  that failed stands on the pending list.
-- ngspice (with the kit's OSDI PSP models), xschem, tclsh (Tcl 8.6), make, python3 (for CI's timing
-  print only).
+- `signoff`, the machine's sign-off command: `make test` calls `signoff run` on signoff/ulu_fold.toml,
+  signoff/core.toml and signoff/schematic.toml. Its last line is the verdict, and only
+  **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
+- ngspice (with the kit's OSDI PSP models), xschem, Magic, netgen, KLayout (and a Python with the
+  klayout module, `$PYTHON_EXE`), tclsh (Tcl 8.6), make, python3 (for CI's timing print only).

@@ -6,37 +6,37 @@ ff_passive_wcs (ff MOS, rppd and cmim wcs, 27 C, 1.32 V). Code 1000 (mixer), 100
 
 | crossing | block | bench | figure | value | verdict |
 |---|---|---|---|---|---|
-| slow_cold | core | margins | margin_mv | 55.961 | met min 50 |
-| slow_cold | core | mixer | gain_db | 9.634 | met min 0 |
-| slow_cold | core | mixer | power_mw | 3.296 | reported  |
-| slow_cold | cmfb | cmfb | pm_deg | 85.254 | met min 55 |
-| slow_cold | cmfb | cmfb | t0_db | 37.623 | met min 20 |
-| slow_cold | cmfb | cmfb | cm_err_mv | 5.112 | met max 20 |
+| slow_cold | core | margins | margin_mv | 57.462 | met min 50 |
+| slow_cold | core | mixer | gain_db | 9.716 | met min 0 |
+| slow_cold | core | mixer | power_mw | 3.313 | reported  |
+| slow_cold | cmfb | cmfb | pm_deg | 88.517 | met min 55 |
+| slow_cold | cmfb | cmfb | t0_db | 39.827 | met min 20 |
+| slow_cold | cmfb | cmfb | cm_err_mv | 5.401 | met max 20 |
 | slow_cold | bias | startup | iref_ua | 7.471 | met min 5 |
 | slow_cold | trim | trim_codes | max_step_db | 0.436 | met max 0.45 |
-| fast_hot_low | core | margins | margin_mv | 98.389 | met min 50 |
-| fast_hot_low | core | mixer | gain_db | 9.750 | met min 0 |
-| fast_hot_low | core | mixer | power_mw | 4.816 | reported  |
-| fast_hot_low | cmfb | cmfb | pm_deg | 81.776 | met min 55 |
-| fast_hot_low | cmfb | cmfb | t0_db | 34.519 | met min 20 |
-| fast_hot_low | cmfb | cmfb | cm_err_mv | 9.425 | met max 20 |
+| fast_hot_low | core | margins | margin_mv | 111.179 | met min 50 |
+| fast_hot_low | core | mixer | gain_db | 9.770 | met min 0 |
+| fast_hot_low | core | mixer | power_mw | 4.837 | reported  |
+| fast_hot_low | cmfb | cmfb | pm_deg | 86.431 | met min 55 |
+| fast_hot_low | cmfb | cmfb | t0_db | 36.967 | met min 20 |
+| fast_hot_low | cmfb | cmfb | cm_err_mv | 9.004 | met max 20 |
 | fast_hot_low | bias | startup | iref_ua | 12.614 | met min 5 |
 | fast_hot_low | trim | trim_codes | max_step_db | 0.436 | met max 0.45 |
-| ss_passive_bcs | core | margins | margin_mv | 29.629 | miss min 50 |
-| ss_passive_bcs | core | mixer | gain_db | 10.893 | met min 0 |
-| ss_passive_bcs | core | mixer | power_mw | 4.719 | reported  |
-| ss_passive_bcs | cmfb | cmfb | pm_deg | 83.755 | met min 55 |
-| ss_passive_bcs | cmfb | cmfb | t0_db | 35.463 | met min 20 |
-| ss_passive_bcs | cmfb | cmfb | cm_err_mv | 6.596 | met max 20 |
+| ss_passive_bcs | core | margins | margin_mv | 67.547 | met min 50 |
+| ss_passive_bcs | core | mixer | gain_db | 11.266 | met min 0 |
+| ss_passive_bcs | core | mixer | power_mw | 4.744 | reported  |
+| ss_passive_bcs | cmfb | cmfb | pm_deg | 86.105 | met min 55 |
+| ss_passive_bcs | cmfb | cmfb | t0_db | 37.579 | met min 20 |
+| ss_passive_bcs | cmfb | cmfb | cm_err_mv | 6.810 | met max 20 |
 | ss_passive_bcs | bias | startup | iref_ua | 12.043 | met min 5 |
 | ss_passive_bcs | trim | trim_codes | max_step_db | 0.437 | met max 0.45 |
-| ff_passive_wcs | core | margins | margin_mv | 152.708 | met min 50 |
-| ff_passive_wcs | core | mixer | gain_db | 9.072 | met min 0 |
-| ff_passive_wcs | core | mixer | power_mw | 4.329 | reported  |
-| ff_passive_wcs | cmfb | cmfb | pm_deg | 79.493 | met min 55 |
-| ff_passive_wcs | cmfb | cmfb | t0_db | 38.735 | met min 20 |
-| ff_passive_wcs | cmfb | cmfb | cm_err_mv | 8.895 | met max 20 |
+| ff_passive_wcs | core | margins | margin_mv | 164.595 | met min 50 |
+| ff_passive_wcs | core | mixer | gain_db | 8.925 | met min 0 |
+| ff_passive_wcs | core | mixer | power_mw | 4.345 | reported  |
+| ff_passive_wcs | cmfb | cmfb | pm_deg | 78.029 | met min 55 |
+| ff_passive_wcs | cmfb | cmfb | t0_db | 41.454 | met min 20 |
+| ff_passive_wcs | cmfb | cmfb | cm_err_mv | 8.446 | met max 20 |
 | ff_passive_wcs | bias | startup | iref_ua | 8.636 | met min 5 |
 | ff_passive_wcs | trim | trim_codes | max_step_db | 0.437 | met max 0.45 |
 
-1 misses
+0 misses

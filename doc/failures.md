@@ -76,3 +76,73 @@ so igm = I_u (12 + code) and the largest step is 12.6 log10(13/12) = 0.44 dB. Th
 fix: 8.17 dB at 0000 to 12.16 dB at 1111, largest step 0.43 dB (0000 to 0001), the tt 10 dB point
 at 0101 (9.99 dB); trimmed codes 0101 (tt), 0110 (ss), 0011 (ff), all inside the range
 (sign-off run of 2026-12-24).
+
+## 9. gm sinks in triode at ss_cold, and the review's 0.755 mA (margins bench, schematic)
+Seen: at ss_cold and code 1000 the gm sink sat at Vds 0.142 V against a vdsat of 0.162 V.
+Cause: the replica node x, which sets the sinks' Vds, was the drain of a small NMOS (MR2) in triode
+with its gate at vbg; at -40 C and the slow corner it pulled x down to about 0.12 V. The 0.755 mA
+in the branch is what the constant-gm bias asks there, not a current lost to triode.
+Fix: x is now set by an rppd resistor under the replica (Rx, x = I_rep Rx), so it follows the
+sinks' overdrive, and the sinks are wider (lower vdsat). Least margin 56 mV at ss_cold.
+
+## 10. Gain at ss_hot fell to 6.5 dB when the quad's source nodes were raised (mixer, schematic)
+Cause: raising csp for the quad sinks' margin took the room the on-switch needs when the LO peak
+rides the source node up; at 1.08 V the switches went into triode for part of each LO cycle.
+Fix: wider, shorter quad sinks with a lower vdsat, so csp can sit near 0.3 V with the margin
+kept; the CMFB repair then pinned the IF common mode at its reference, which returned 60 to 80 mV
+to the switches at ss_hot.
+
+## 11. The untrimmed gain spread 0.66 dB over six mismatch samples (mixer, schematic)
+Cause: the gm sink mirror ran at gm/Id near 20 from a small diode, so a few millivolts of
+threshold offset moved the sink current by 8%; the bias block's devices with m= drew one
+mismatch sample for the whole set of units (the kit's model), which also overstated the
+reference's spread.
+Fix: sink mirror at L = 0.6 um, a larger quad sink diode, and the bias block's devices drawn as
+single multi-finger devices with their real area. The spread fell to 0.27 dB; the later power
+repairs (entry 15) took it back to about 0.5 dB (signoff/pending, r4_mismatch_spread).
+
+## 12. The first drawn core lost 2 dB against the schematic (mixer, extracted)
+Cause: dp, dn and the quad's source nodes ran about 150 um of TopMetal1 to Cc: 67 fF on dp and
+62 fF on csp against estimates of 10 and 20 fF. Measured on the schematic, each fF costs about
+0.018 dB on dp and 0.016 dB on csp.
+Fix: a floorplan with the pair on the axis, the loads and Cc right at dp and dn, and the quad
+rows beside their Cc. Most of what is left is inside the kit's device cells (drain to source
+Metal1) and the capacitor plates.
+
+## 13. The core's sign-off row was judged on the schematic (signoff/core.toml)
+Cause: kind analog holds a row on the schematic while any block the bench simulates has no
+layout; cmfb, bias and trim were listed as cells with no layout.
+Fix: the core configuration lists only the core, and the mixer deck takes the other blocks'
+schematics from spice/blocks.spice, as the row itself asks.
+
+## 14. CMFB repair: second stage, first lag-lead loop, steered loads (cmfb, if_margin, schematic)
+- An NMOS second stage left the first stage's output 0.2 to 0.3 V from the mirror diode, so the
+  pair and mirror went into triode at ss_hot (error -28 mV). Fixed with a PMOS second stage matched
+  to the mirror and an NMOS output mirror.
+- The first lag-lead version, with long-L mirror and output devices, had poles at 100 to 200 MHz
+  and crossed at 97 MHz with a negative margin; its oscillation also left the ss_cold transient
+  operating point unsettled. Fixed by degenerating the input pair and L = 0.5 um devices.
+- A smaller compensation capacitor (0.4 to 0.6 pF) cut the ff_cold margin to 48 to 60 degrees.
+- Steered loads of 24 um had -12 mV of margin at ss_hot; 32 um fixed it.
+- `if $a eq b` does not compare strings in ngspice control blocks; `strcmp` does.
+
+## 15. Power after trim 4.80 mW at tt on the extracted core (trim, extracted)
+Cause: the folded cell carries the pair current and the quad current in separate branches, and
+the RF split lost 5.6 dB, so the trim needed code 1010 to reach 10 dB.
+Fix: more gain per milliampere (a 140 um pair near weak inversion, 40 um switches, lighter
+degeneration, Cc 3.4 pF, longer IF loads and a lighter CM sense), the quad at 0.5 mA a side, a
+gm sink ratio of 24 and halved replica feeds.
+
+## 16. Parallel simulations ran several times slower than one (signoff, trim)
+Cause: the OSDI device models evaluate with OpenMP threads, so each ngspice run took every core,
+and eight runs in parallel fought over them (29 minutes of CPU for 4.5 minutes of wall clock).
+Fix: OMP_NUM_THREADS=1 in the Makefile and in CI; one extracted whole-mixer run takes 44 s.
+
+## 17. PMOS devices drawn with source and drain swapped (gm, quad, ifload schematics)
+Cause: the kit symbol's drain is its lower pin; the loads had their drain on vdd. With an even
+number of fingers the larger diffusion then sat on dp, about 13% more junction there.
+Fix: the pins swapped on every such PMOS.
+
+## 18. DRC M3.b notch between two via pads on one track (layout)
+Cause: tracks were 0.3 um wide between 0.38 um via pads; two pads 0.04 um apart left a notch.
+Fix: Metal3 tracks are drawn as wide as a via pad.
