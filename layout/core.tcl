@@ -390,6 +390,22 @@ proc centroid {args} {
 # cell outlines come first, so rows can be sized before drawing
 proc capcell {cell name} { return [gen cap_cmim w [param $cell $name w] l [param $cell $name l]] }
 
+# Single-unit decoupling capacitors side by side from x, each 5 um lower than the last so that their
+# tabs clear each other; returns the lowest bottom edge
+proc steppedcaps {cell x y caps} {
+    set ylow $y
+    foreach {name inst top bottom} $caps {
+        lassign [capsize [capcell $cell $inst] 1 1] w h
+        caparray $name $x [expr {$y - $h}] [list $cell $inst] $inst 1
+        captab $name $top [expr {$x + $w / 2}] [expr {$y + 1.5}]
+        captab $name $bottom [expr {$x + $w - 1.0}] [expr {$y - $h + 1.0}]
+        set ylow [expr {$y - $h}]
+        set x [expr {$x + $w + 3.0}]
+        set y [expr {$y - 5.0}]
+    }
+    return $ylow
+}
+
 # pair, loads and sense resistors: dp above the pair row, dn below it
 set pair [centroid [mos gm M1 {dp g1 s1} 2] [mos gm M2 {dn g2 s2} 2]]
 set pair [concat [dummy gm M1 vss] $pair [dummy gm M1 vss]]
@@ -617,34 +633,14 @@ set xbias [expr {$gmx(vbg) - 0.6 - $wbias}]
 set y [row gm_bias n $xbias [expr {$ygm - 2.0}] $gmbias {igm vbg dg b3 x gl} {vss}]
 set y [row gm_pbias p $xbias [expr {$y - 0.3}] $gmpb {vdd} {b3 vbg}]
 set gmx(b3) [expr {$xbias - 0.6}]
-set xcap $xa
-set ycap [expr {$y - 2.0}]
-foreach {name inst top bottom} {cff Cff m gl cbn Cbn igm vss cbg Cbg vbg vss} {
-    lassign [capsize [capcell gm $inst] 1 1] w h
-    caparray $name $xcap [expr {$ycap - $h}] [list gm $inst] $inst 1
-    captab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
-    captab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
-    set xcap [expr {$xcap + $w + 3.0}]
-    set ycap [expr {$ycap - 5.0}]
-}
-set ybot_gm [expr {min($ybot_sk, $ycap + 5.0 - $h)}]
+set ybot_gm [expr {min($ybot_sk, [steppedcaps gm $xa [expr {$y - 2.0}] {cff Cff m gl cbn Cbn igm vss cbg Cbg vbg vss}])}]
 
 # quad bias under the quad, its capacitors stepped so that their tabs clear each other
 set ytq [expr {min($ybot_skn, $ybot_lon) - 1.5}]
 set xqb [expr {max($xq, $xsk + max([rowwidth $sink1], [rowwidth $rs]) + 2.5)}]
 set y [row q_bias n $xqb $ytq $qbias {iq q3 vbl xq} {vss}]
 set y [row q_pbias p $xqb [expr {$y - 0.3}] $qpb {vdd} {q3 vbl}]
-set xcap $xqb
-set ycap [expr {$y - 2.0}]
-foreach {name inst top bottom} {cbq Cbq iq vss cbl Cbl vbl vss} {
-    lassign [capsize [capcell quad $inst] 1 1] w h
-    caparray $name $xcap [expr {$ycap - $h}] [list quad $inst] $inst 1
-    captab $name $top [expr {$xcap + $w / 2}] [expr {$ycap + 1.5}]
-    captab $name $bottom [expr {$xcap + $w - 1.0}] [expr {$ycap - $h + 1.0}]
-    set xcap [expr {$xcap + $w + 3.0}]
-    set ycap [expr {$ycap - 5.0}]
-}
-set ybot_q [expr {$ycap + 5.0 - $h}]
+set ybot_q [steppedcaps quad $xqb [expr {$y - 2.0}] {cbq Cbq iq vss cbl Cbl vbl vss}]
 
 # supply rails above and below everything
 set ytop [expr {max([lindex $capgeom(cc1) 3], [lindex $capgeom(if_cbl) 3] + 3.0, $yiftop + 1.0) + 1.5}]
