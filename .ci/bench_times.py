@@ -71,7 +71,9 @@ def main():
                     runs = sorted(r for r in os.listdir(folder)
                                   if os.path.isdir(os.path.join(folder, r)) and r.startswith("run"))
                     if not runs:
-                        fail(f"{folder}: a command bench with no run folders")
+                        # a command that simulates nothing (the layout rule measure)
+                        print(f"  {bench:8s} {corner:16s} {t:7.1f} s  (no ngspice run)")
+                        continue
                     per = []
                     for r in runs:
                         rf = os.path.join(folder, r)
