@@ -98,12 +98,13 @@ Severity: *high* fails a binding row, *medium* takes away the margin that a bind
      - The RF split loses 5 dB at tt and power pays for it
      - high
      - Three attempts: sink drains cut; pair, switch and capacitor sizes traded for gain per
-       milliampere; two layout passes that took the wiring part of dp from about 50 to 13 fF, while the
-       wider pair and the 3.4 pF Cc brought their own capacitance (dp 58 fF, csp 62 fF). Most of what is left is in the device cells and capacitor plates. The split
-       stays open; power after trim is met at 4.49 mW, the project's 4.0 mW budget is not
-     - ``make block B=gm_split CORNER=tt``: dp -4.77 dB, common source -3.20 dB, total -7.98 dB
+       milliampere; two layout passes that took the wiring part of dp from about 50 to 13 fF,
+       while the wider pair and the 3.4 pF Cc brought their own capacitance (dp 58 fF, csp
+       62 fF). Most of what is left is in the device cells and capacitor plates. The split stays
+       open; power after trim is met at 4.49 mW, the project's 4.0 mW budget is not
+     - ``make block B=gm_split CORNER=tt``: dp -4.73 dB, common source -3.12 dB, total -7.85 dB
        with the extracted node loads (first cut: -4.97 dB with 10 and 20 fF estimates); at
-       ss_cold the bench's operating point collapses (dp at 43 mV) and the figure is void;
+       ss_cold ngspice settles this bench with dp at 43 mV and the figure is void;
        signoff/pending ``dr1_rf_split``, ``power_budget_4mw``
    * - R2
      - gm sinks 11 mV over vdsat at tt and in triode at ss_cold

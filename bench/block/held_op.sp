@@ -23,12 +23,13 @@ cifp ifp vss 0.5p
 cifn ifn vss 0.5p
 .control
 set num_threads=1
+* gate bias: the quad's own, read with the bench's gate resistors open
+alter rgp = 1e12
+alter rgn = 1e12
 op
-let vg = v(xdut.xcore.xquad.vbl)
-alter vgp dc = vg
-alter vgn dc = vg
-op
-let vg = v(xdut.xcore.xquad.vbl)
+let vg = (v(gp) + v(gn))/2
+alter rgp = 25
+alter rgn = 25
 let vga = vg + 0.3
 let vgb = vg - 0.3
 set vgh = "$&vga"
