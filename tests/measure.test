@@ -214,7 +214,7 @@ test meas-3.11 {the temperatures simulated at are read from the log} -body {
 # A synthetic mixer.raw: RF 10 mV differential, IF 31.62 mV differential (10 dB) with LO and
 # RF leakage, vdd 1.2 V, supply current -3 mA (3.6 mW). Steps of 1/60 of the RF period keep
 # the linear interpolation's error of the RF amplitude under 0.1 %.
-proc mixer_dir {name {ifamp 0.031623} {quad 1} {tend 25e-9}} {
+proc mixer_dir {name {ifamp 0.031623} {tend 25e-9}} {
     set dir [file join $::scratch $name]
     file mkdir $dir
     set t [time_vector $tend [expr {1.0 / (60 * 5.8e9)}] 1 0.5 11]
@@ -224,10 +224,6 @@ proc mixer_dir {name {ifamp 0.031623} {quad 1} {tend 25e-9}} {
         [tones_at $t [list [list [expr {$ifamp / 2}] 100e6 0.7] {0.02 5.7e9 0} {0.001 5.8e9 0}] 0.7] \
         [tones_at $t [list [list [expr {$ifamp / 2}] 100e6 3.8416] {0.02 5.7e9 0} {0.001 5.8e9 0}] 0.7] \
         [lmap v $t {expr {1.2}}] [lmap v $t {expr {-3e-3}}]]
-    if {$quad} {
-        lappend names qcp qcn
-        lappend vecs [tones_at $t {{0.1e-3 5.8e9 0}} 0.6e-3] [tones_at $t {{0.1e-3 5.8e9 3.1416}} 0.6e-3]
-    }
     write_raw [file join $dir mixer.raw] $names $vecs
     file copy -force [file join $::cases log_clean.txt] [file join $dir run.log]
     return $dir
@@ -242,11 +238,11 @@ test meas-4.1 {mixer: prints gain_db, power_mw, if_mv, rf_mv of a known run} -bo
         [expr {abs([dict get $f rf_mv] - 10.0) < 0.01}] $err
 } -result {0 {gain_db power_mw if_mv rf_mv} 1 3.6000 1 1 {}}
 
-test meas-4.2 {mixer: library figures add the lowest quad-side current} -body {
+test meas-4.2 {mixer: library figures add the mean supply} -body {
     set dir [mixer_dir mix_ok]
     set m [measure::mixer_figures [file join $dir mixer.raw]]
-    list [format %.4f [dict get $m quad_min_ma]] [format %.4f [dict get $m vdd_v]]
-} -result {0.5000 1.2000}
+    format %.4f [dict get $m vdd_v]
+} -result {1.2000}
 
 test meas-4.3 {mixer: a missing raw file gives a message, exit 1 and no figure} -body {
     set dir [mixer_dir mix_noraw]
@@ -273,7 +269,7 @@ test meas-4.5 {mixer: a good raw file with a 'Timestep too small' log gives exit
 } -match glob -result {1 {} {measure mixer: refused: the log * says '*Timestep too small*}}
 
 test meas-4.6 {mixer: a run that ended at 20 ns gives exit 1 and no figure} -body {
-    set dir [mixer_dir mix_short 0.031623 1 20e-9]
+    set dir [mixer_dir mix_short 0.031623 20e-9]
     lassign [run_tool trim/measure.tcl [dict create SIGNOFF_DIR $dir] mixer] rc out err
     list $rc $out $err
 } -match glob -result {1 {} {measure mixer: refused: the run ends at 20 ns*}}

@@ -228,10 +228,10 @@ test trim-4.12 {a deck that ngspice cannot read: exit non-zero, no figure} -cons
 } -match glob -result {1 {} {trim: *run01_search_code08*}}
 
 test trim-4.14 {a raw file cut short after ngspice wrote it: exit non-zero, no figure} -constraints ngspice -body {
-    set t [variant cut {"qcp qcn\n.endc" "qcp qcn\nshell truncate -s 200000 mixer.raw\n.endc"}]
+    set t [variant cut {"i(vsup)\n.endc" "i(vsup)\nshell truncate -s 200000 mixer.raw\n.endc"}]
     lassign [run_tool trim/trim.tcl [standin_env tt [file join $::scratch cut]] -template $t] rc out err
     list $rc $out $err
-} -match glob -result {1 {} {trim: run01_search_code08: refused: raw file * is truncated: its header says 4394 points of 9 variables*}}
+} -match glob -result {1 {} {trim: run01_search_code08: refused: raw file * is truncated: its header says 4394 points of 7 variables*}}
 
 test trim-4.13 {the run budget: an eighth run is refused} -body {
     set trim::runs 7

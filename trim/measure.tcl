@@ -35,8 +35,7 @@
 #   measure::check_log LOG ?RAWNAME ...?    -> refuses a failed run
 #   measure::temperatures LOG               -> the temperatures the log says it simulated at
 #   measure::mixer_figures RAWPATH          -> dict: gain_db power_mw if_mv rf_mv if_v rf_v
-#                                              vdd_v (mean v(vdd)) and, where the raw holds
-#                                              v(qcp) and v(qcn), quad_min_ma
+#                                              vdd_v (mean v(vdd))
 #   measure::iip3_figures RAWPATH PRF_DBM   -> dict: iip3_low_dbm iip3_high_dbm iip3_dbm
 #   measure::band_figures DIR               -> ordered dict: gain_<MHz>_db ... flatness_db
 #
@@ -342,11 +341,6 @@ proc measure::mixer_figures {rawpath args} {
         if_mv [expr {1e3 * $if_v}] \
         rf_mv [expr {1e3 * $rf_v}] \
         if_v $if_v rf_v $rf_v vdd_v $vdd_v]
-    if {[rawfile::has $raw v(qcp)] && [rawfile::has $raw v(qcn)]} {
-        set qp [minimum $t [rawfile::vector $raw v(qcp)] $t0 $t1]
-        set qn [minimum $t [rawfile::vector $raw v(qcn)] $t0 $t1]
-        dict set out quad_min_ma [expr {1e3 * min($qp, $qn)}]
-    }
     return $out
 }
 

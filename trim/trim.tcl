@@ -3,8 +3,9 @@
 #
 # Search: at 27 C and 1.2 V, RF -30 dBm, the MSB-first search of search.tcl on the IF
 # amplitude (target 10 dB over the RF pin amplitude of the same run). Hold: the found code at
-# the corner's supply and temperature, RF -30 dBm (gain, supply power) and -20 dBm (gain). Where the hold conditions are the search conditions (tt), the search's run
-# of the code is the -30 dBm hold. At most 7 ngspice runs a call, each in its own subfolder.
+# the corner's supply and temperature, RF -30 dBm (gain, supply power) and -20 dBm (gain).
+# Where the hold conditions are the search conditions (tt), the search's run of the code is the
+# -30 dBm hold. At most 7 ngspice runs a call, each in its own subfolder.
 #
 # Every deck is: a title line, the header with its one `.temp` line and its one `.param vdd=`
 # line replaced by the run's conditions (a header with zero or several of either is refused),

@@ -1,7 +1,7 @@
 ulu-fold trim stand-in bench (tests only): the shape of bench/mixer.sp around an ideal mixer
 * Contract of bench/mixer.sp: exactly one .param trim_code line and one .param prf_dbm line;
 * the RF port is two antiphase 25 ohm sources; the run writes mixer.raw with time, v(rfp),
-* v(rfn), v(ifp), v(ifn), v(vdd), i(vsup) and the quad-side currents qcp and qcn.
+* v(rfn), v(ifp), v(ifn), v(vdd) and i(vsup).
 .include $ROOT/tests/cases/standin_top.spice
 .param trim_code=8
 .param prf_dbm=-30
@@ -19,8 +19,6 @@ xdut rfp rfn lop lon ifp ifn vdd 0 standin_top code={trim_code}
 .control
 set num_threads=1
 tran 5.7p 25n 0 5.7p
-let qcp = 0.6e-3 + 2e-3*(v(rfp)-v(rfn))
-let qcn = 0.6e-3 - 2e-3*(v(rfp)-v(rfn))
-write mixer.raw time v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup) qcp qcn
+write mixer.raw time v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
 .endc
 .end
