@@ -1,8 +1,4 @@
-ulu-fold band bench: gain from 5.15 to 5.85 GHz RF with the LO tracking 100 MHz below, -30 dBm, code 1000
-* One transient per RF frequency (alterparam and reset), each written as band_<MHz>.raw; the post script
-* (trim/measure.tcl band) reads them over the coherent window 15 to 35 ns (20 ns holds whole periods of every
-* tone here) and prints each gain and flatness_db, the largest change from the 5.8 GHz gain.
-* Ports as in the mixer bench.
+ulu-fold band bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .param frf=5.8g
@@ -32,7 +28,8 @@ cifn ifn vss 0.5p
 .control
 set num_threads=1
 set filetype=binary
-* each run: settle 15 ns, window 15 to 35 ns; largest step 5 ps, under 1/30 of the highest RF period
+* one run per RF tone, each read by trim/measure.tcl band over 15 to 35 ns
+* step bound 5 ps, under 1/30 of the highest RF period
 alterparam frf = 5150e6
 reset
 tran 2p 35n 0 5p

@@ -1,14 +1,9 @@
-ulu-fold cmfb bench: IF common-mode loop gain by Tian's method, LO held balanced, in phase A and in phase B
-* The macro with its CMFB loop cut at vcmfb (ulu_fold_open): a 0 V probe source vi from the cmfb output (a)
-* to the load side (b), and a current probe ii into b. Two AC runs per state: voltage injection
-* (Tv = -v(a)/v(b)) and current injection (Ti = i(vi)/(1 - i(vi))); the loop gain is
-* T = (Tv Ti - 1)/(Tv + Ti + 2), and the margin is 180 deg plus the phase of T where |T| = 1.
-* The quad's gates are held through 25 ohm at their own bias (read from gp, gn with the bench drive opened)
-* and +-0.3 V. Only pins, gp, gn, the cut and the cmfb's own reference are read, so that the deck runs
-* unchanged on the extracted core.
+ulu-fold cmfb bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .option method=gear reltol=1e-4
+* Only pins, gp, gn, the loop cut and the cmfb's reference are read, because the core may be
+* the extracted one.
 xdut rfp rfn lop lon ifp ifn gp gn a b trim3 trim2 trim1 trim0 vdd vss ulu_fold_open
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -27,6 +22,7 @@ rgn sgn gn 25
 rif ifp ifn 2k
 cifp ifp vss 0.5p
 cifn ifn vss 0.5p
+* loop cut: probe source from the cmfb output a to the load side b, current probe into b
 vi b a dc 0 ac 1
 ii 0 b dc 0 ac 0
 .control
@@ -108,7 +104,7 @@ foreach state balanced phase_a phase_b
     end
   end
 
-  * current injection, loop gain
+  * current injection, loop gain by Tian's method
   if $ok = 1
     alter vi ac = 0
     alter ii ac = 1

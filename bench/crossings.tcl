@@ -1,4 +1,4 @@
-# Crossings of the specification's ranges: each block's shortest bench once at every crossing.
+# Each block's shortest bench, once at every crossing of the specification's ranges
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 

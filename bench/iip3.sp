@@ -1,10 +1,7 @@
-ulu-fold iip3 bench: two equal RF tones at 5.80 and 5.82 GHz, -24 dBm each, LO 5.7 GHz at 0 dBm, code 1000
-* Tones at -24 dBm so that the two-tone peak stays under the quad's DC (design review DR4). IF tones at 100 and
-* 120 MHz, IM3 at 80 and 140 MHz; the post script (trim/measure.tcl iip3) reads iip3.raw over the coherent
-* window 15 to 65 ns and prints IIP3 = P + (P_fund - P_IM3)/2 for each side and the worse one.
-* Ports as in the mixer bench: 50 ohm differential RF and LO ports, IF 2 kohm differential and 0.5 pF each.
+ulu-fold iip3 bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
+* -24 dBm a tone keeps the two-tone peak under the quad's DC current
 .param prf_dbm=-24
 .param arf={sqrt(8*50*1e-3*10**(prf_dbm/10))/2}
 .param alo={sqrt(8*50*1e-3)/2}
@@ -33,7 +30,7 @@ cifn ifn vss 0.5p
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
 .control
 set num_threads=1
-* settle 15 ns, window 15 to 65 ns (whole periods of 20 MHz); largest step 5 ps
+* window 15 to 65 ns, whole periods of 20 MHz
 tran 2p 65n 0 5p
 set filetype=binary
 write iip3.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)

@@ -1,12 +1,11 @@
-ulu-fold margins bench: least Vds over Vdsat of every sink and pair device, schematic, LO held balanced and in phase A
-* Device probes, so it runs on the schematic only (signoff/schematic.toml). Code 1001, a step over the
-* highest code the trim search reaches. RF pins at zero through 25 ohm, gp and gn held through 25 ohm.
+ulu-fold margins bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .option method=gear reltol=1e-4
 xdut rfp rfn lop lon ifp ifn gp gn vc vc trim3 trim2 trim1 trim0 vdd vss ulu_fold_open
 vsup vdd 0 {vdd}
 vgnd vss 0 0
+* code 1001, a step above the highest code the trim search reaches
 vt3 trim3 0 {vdd}
 vt2 trim2 0 0
 vt1 trim1 0 0
@@ -48,6 +47,7 @@ foreach state balanced phase_a
   end
   set k = 1
   op
+  * device probes, so this bench runs on the schematic only
   foreach d xgm.xm1 xgm.xm2 xgm.xm3 xgm.xm4 xquad.xm9 xquad.xm10
     let mg = (@n.xdut.xcore.{$d}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$d}.nsg13_lv_nmos[vdss])*1000
     echo "margin_mv_{$state}_{$d} = $&mg"

@@ -1,12 +1,8 @@
-ulu-fold mixer bench: the whole macro converts 5.8 GHz RF at -30 dBm to 100 MHz, LO 5.7 GHz at 0 dBm
-* RF and LO each through a 50 ohm differential port (two antiphase 25 ohm sources, no DC); EMF peak of the
-* differential source sqrt(8 x 50 ohm x P). IF pins loaded with 2 kohm differential and 0.5 pF each to vss.
-* Trim pins driven static from trim_code (default 1000). The trim procedure (trim/trim.tcl) uses this deck as
-* its template and replaces the two .param lines below; the post script (trim/measure.tcl mixer) takes gain
-* and power from mixer.raw by a DFT over the coherent window 15 to 25 ns.
+ulu-fold mixer bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .include $ROOT/spice/blocks.spice
+* trim/trim.tcl uses this deck as its template and replaces these two lines
 .param trim_code=8
 .param prf_dbm=-30
 .param arf={sqrt(8*50*1e-3*10**(prf_dbm/10))/2}
@@ -34,11 +30,12 @@ rl2 sl2 lon 25
 rif ifp ifn 2k
 cifp ifp vss 0.5p
 cifn ifn vss 0.5p
-* pins only: the core may be the flat extracted one, whose inner nets and devices are renamed
+* pins only, because the core may be the flat extracted one with renamed nets
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
 .control
 set num_threads=1
-* settle 15 ns, window 15 to 25 ns; largest step 5 ps, under 1/30 of the RF period
+* window 15 to 25 ns for trim/measure.tcl mixer
+* step bound 5 ps, under 1/30 of the RF period
 tran 2p 25n 0 5p
 set filetype=binary
 write mixer.raw v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)

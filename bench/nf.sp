@@ -1,14 +1,4 @@
-ulu-fold nf bench: DSB noise figure, an estimate from .noise with the quad held in each LO phase
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate:
-*   F_DSB = 1 + S_rf/S_src + S_if/(2 Gc^2 S_src)
-* S_src = 4kT x 50 ohm: the differential source's EMF noise.
-* S_rf: input-referred noise at 5.8 GHz with the quad held in a phase (the RF-side sources: input pair,
-*   degeneration, gm loads, bias resistors and sinks, through the held switches), the same in both sidebands.
-* S_if: output noise at 100 MHz across ifp, ifn with the quad held (IF loads, switches, sinks, CMFB).
-* Gc: conversion voltage gain of the same netlist, from a 25 ns transient with the LO running (the gate
-*   drives cut off), DFT over the coherent window 15 to 25 ns, computed in this deck.
-* The noise injected by the switches while the LO crosses is not in either held phase: the estimate reads low
-* by that much. Each phase is printed, and nf_dsb_db is the worse.
+ulu-fold nf bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .param alo={sqrt(8*50*1e-3)/2}
@@ -41,7 +31,7 @@ cifp ifp vss 0.5p
 cifn ifn vss 0.5p
 .control
 set num_threads=1
-* conversion gain with the LO running: gate drives cut off
+* conversion gain Gc with the LO running and the gate drives cut off
 alter rgp = 1e12
 alter rgn = 1e12
 tran 2p 25n 0 5p
@@ -60,7 +50,8 @@ let gcdb = 20*log10(gcv)
 echo "nf_gc_db = $&gcdb"
 set gcs = "$&gcv"
 destroy all
-* held phases: the gate bias +-0.3 V
+* Noise with the quad held at the gate bias +-0.3 V. ngspice has no periodic noise analysis, so
+* this is an estimate, and it reads low by the noise the switches inject while the LO crosses.
 alter vr1 dc = 0
 * the quad's own gate bias, read with the gate drives still open
 op
@@ -73,6 +64,7 @@ set vgh = "$&vga"
 set vgl = "$&vgb"
 set worst = -1
 set bad = 0
+* F_DSB = 1 + S_rf/S_src + S_if/(2 Gc^2 S_src), S_src the 50 ohm source's EMF noise
 let ssrc = 4*1.380649e-23*300.15*50
 set ss = "$&ssrc"
 set k = 0
@@ -84,6 +76,7 @@ foreach state phase_a phase_b
     alter vgp dc = $vgl
     alter vgn dc = $vgh
   end
+  * S_rf input-referred at 5.8 GHz, S_if at the IF output at 100 MHz
   noise v(ifp,ifn) vin lin 1 5.8g 5.8g
   let srf = inoise_spectrum^2
   set srfs = "$&srf"

@@ -1,21 +1,10 @@
-startup: bias cell with its next stages, supply ramps of 1 us and 1 ms, reference current 20 us after each
-* The sign-off command supplies the models, .temp, .param vdd and the cells; this deck uses {vdd}.
-* While designing: bash bench/block/run.sh startup CORNER.
-* Loads: the bias block's real next stages (below).
-* iref = itrim output current 20 us after the ramp ends (t = 21 us and t = 1.02 ms).
-* The start-up device's current is read at the same instant from a node voltage, not from a device:
-* the cell has an rppd RSU (w=0.5u l=19.5u, at least 8.9 kohm at every corner) between the start-up device's
-* source (net nsu) and vss, so isu <= v(xdut.nsu)/8.9 kohm. It has let go when isu < 1% of the measured iref.
-* A figure is void (not printed) when its measure failed or the start-up device has not let go;
-* iref_ua (the lower of the two) is printed only when both are.
+ulu-fold startup bench
 .param tramp=1u
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 .include $ROOT/spice/core.spice
 xdut itrim iq icm il vdd vss bias
-* the next stages, as in ulu_fold: trim (at code 1000, its pins tied to the ramping supply and ground), the
-* core (gm through trim's igm, quad on iq, IF loads on il) and the CMFB amplifier on icm; itrim through an
-* ammeter. RF and LO pins at zero through 25 ohm; IF loads 2 kohm differential and 0.5 pF each.
+* next stages as in ulu_fold, trim at code 1000, itrim through an ammeter
 vatr itrim itr 0
 xtrim itr igm vdd vss vss vss vdd vss trim
 xcore rfp rfn lop lon ifp ifn gp gn vcmfb igm iq il vdd vss core
@@ -29,11 +18,13 @@ cifp ifp vss 0.5p
 cifn ifn vss 0.5p
 .option method=gear reltol=1e-4
 .save v(vdd) v(xdut.nsu) i(vatr)
+* The start-up current is bounded by v(nsu)/8.9 kohm, the lowest RSU over the corners. The device
+* has let go when that bound is under 1% of iref.
 .control
 set num_threads=1
 set ok1 = 0
 set ok2 = 0
-* ---------------- 1 us ramp, measured at 21 us
+* 1 us ramp, iref at 21 us
 tran 10n 21u 0 20n
 let a = -999
 let s = -999
@@ -56,7 +47,7 @@ else
   end
 end
 destroy all
-* ---------------- 1 ms ramp, measured at 1.02 ms
+* 1 ms ramp, iref at 1.02 ms
 alterparam tramp=1m
 reset
 tran 100n 1.02m 0 1u

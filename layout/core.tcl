@@ -1,4 +1,4 @@
-# ulu-fold core in batch Magic with the kit's magicrc (make lay); sizes from build/xschem/
+# ulu-fold core, drawn in batch Magic with the sizes of build/xschem/
 
 drc off
 units microns
@@ -48,7 +48,7 @@ proc vwire {layer x y1 y2 {w 0.2}} {
     rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}]
 }
 
-# via n joins metal n and metal n+1; via 5 is TopVia1 to TopMetal1
+# via n joins metal n and metal n+1, and via 5 is TopVia1 to TopMetal1
 proc via {n x y} {
     set lo metal$n
     set hi metal[expr {$n + 1}]
@@ -83,7 +83,7 @@ proc place {cell x y name} {
     identify $name
 }
 
-# MOS unit: the generator's w is one finger; pitch from a one- and a two-finger cell
+# MOS unit, the generator's w one finger, pitch from a one- and a two-finger cell
 proc mosunit {model fw l nf} {
     global bbox
     set fw [snap $fw]
@@ -132,7 +132,7 @@ proc rowwidth {units} {
     return $width
 }
 
-# A row may use another row's track for a net (share(ROW,NET) = OWNER); "." leaves a track free
+# A row may use another row's track for a net (share(ROW,NET) = OWNER), and "." leaves a track free.
 proc tkey {row net} {
     global share
     if {[info exists share($row,$net)]} { return $share($row,$net),$net }
@@ -143,7 +143,7 @@ proc ty {row net} {
     return [lindex $track([tkey $row $net]) 0]
 }
 
-# draw a row whose top track channel starts at ytop, left edge at x0; returns the row's bottom.
+# Draws a row with its top track channel at ytop and its left edge at x0, and returns its bottom.
 # Well n gets a ptap ring, p an ntap ring, r (resistors) none.
 proc row {name well x0 ytop units top bottom} {
     global bbox lane gap pitch_track track
@@ -196,8 +196,8 @@ proc row {name well x0 ytop units top bottom} {
             set cellhh [lindex $bbox($cell) 3]
             set ybd [expr {$yc + $dside * ($cellhh + 0.45)}]
             set ybs [expr {$yc - $dside * ($cellhh + 0.45)}]
-            # drains (even columns) strapped on one side, sources on the other; one via at the
-            # strap end of each column keeps drain and source metal apart
+            # drains (even columns) strapped on one side, sources on the other. One via at the
+            # strap end of each column keeps drain and source metal apart.
             set xdmax $xd
             set xsmin $xs
             for {set i 0} {$i <= $nf} {incr i} {
@@ -294,7 +294,7 @@ proc tabtrack {name net x y key} {
     if {$key eq ""} { set track($name,$net) [list $y $x] } else { lappend track($key) $x }
 }
 
-# Join NET to its plate at x y: the schematic's first node is the top plate, the second the bottom
+# Joins NET to its plate at x y. The schematic's first node is the top plate, the second the bottom.
 proc captab {name net x y {key {}}} {
     global sizes capsource
     lassign $capsource($name) cell inst
@@ -305,7 +305,7 @@ proc captab {name net x y {key {}}} {
     }
 }
 
-# Top plate tab: TopMetal1 from x y to the nearest grid bar, the TopVia1 pad clear of the metal5 sheet
+# top plate tab, TopMetal1 from x y to the nearest grid bar with the TopVia1 pad clear of the metal5 sheet
 proc toptab {name net x y key} {
     global capgeom
     lassign $capgeom($name) x0 y0 x1 y1 xa xb ya yb
@@ -321,7 +321,7 @@ proc toptab {name net x y key} {
     tabtrack $name $net $x $y $key
 }
 
-# Bottom plate tab: through metal4 from the sheet, with a metal5 stub where x y lies outside it
+# bottom plate tab through metal4, with a metal5 stub where x y lies outside the sheet
 proc bottab {name net x y key} {
     global capgeom
     lassign $capgeom($name) x0 y0 x1 y1
@@ -368,8 +368,8 @@ proc dummy {cell name net {nf 1}} {
 proc res {cell name nets} {
     return [list [list res [gen rppd w [param $cell $name w] l [param $cell $name l] bar 0 guard 0] $name $nets]]
 }
-# a long resistor as two halves in series, side by side, joined at their bottom ends (net MID);
-# LVS merges them back into one
+# a long resistor as two halves in series, side by side, joined at their bottom ends (net MID),
+# which LVS merges back into one
 proc res2 {cell name nets mid} {
     set half [gen rppd w [param $cell $name w] l [snap [expr {[param $cell $name l] / 2.0}]] bar 0 guard 0]
     lassign $nets top1 top2
@@ -391,7 +391,7 @@ proc centroid {args} {
 proc capcell {cell name} { return [gen cap_cmim w [param $cell $name w] l [param $cell $name l]] }
 
 # Single-unit decoupling capacitors side by side from x, each 5 um lower than the last so that their
-# tabs clear each other; returns the lowest bottom edge
+# tabs clear each other. Returns the lowest bottom edge.
 proc steppedcaps {cell x y caps} {
     set ylow $y
     foreach {name inst top bottom} $caps {
@@ -470,7 +470,7 @@ set drawing 1
 
 # x plan, left to right: Cin, Rt and Rb, the gm trunks, Ra, Cc over the pair, quad.
 # Rows side by side must never send tracks at the same height across each other, so the trunks
-# that only the gm sinks use sit right of those the bias rows use; igm and dg cross on jumpers.
+# that only the gm sinks use sit right of those the bias rows use. igm and dg cross on jumpers.
 lassign [capsize $cin 4 2] win hin
 lassign [capsize $cc 4 2] wc hc
 set xa 2.5
@@ -484,7 +484,7 @@ set xra [expr {$gmx(s2) + 0.6}]
 set xcc [expr {$xra + [rowwidth $ra1] + 0.6}]
 set xp [expr {$xcc + ($wc - [rowwidth $pair]) / 2}]
 
-# pair row centred on the axis; a free track keeps dp and dn off their neighbours
+# pair row centred on the axis, with a free track to keep dp and dn off their neighbours
 set ptop {dp . s2 g1}
 set pbot {vss g2 s1 . dn}
 set ytop_pair [expr {[rowhalf $pair] + 0.5 + [llength $ptop] * $pitch_track}]
@@ -494,7 +494,7 @@ foreach r {gm_l1 gm_ra1} { set share($r,dp) gm_pair }
 foreach r {gm_l2 gm_ra2} { set share($r,dn) gm_pair }
 set share(gm_rb1,g1) gm_pair
 set share(gm_rb2,g2) gm_pair
-# Start the load rows so that their drain risers fall on the first M2 drain lane: on any other
+# Start the load rows so that their drain risers fall on the first M2 drain lane. On any other
 # lane they would cross a pair riser of another net.
 set xl [expr {$xp + [unitwidth [lindex $pair 0]] + [unitwidth [lindex $pair 1]]}]
 set y [expr {$ytop_pair + 0.3}]
@@ -507,7 +507,7 @@ set ybot_l2 [row gm_l2 p $xl $y $load2 {} {gl vdd}]
 set ybot_ra2 [row gm_ra2 r $xra $y $ra2 {} {m}]
 set ybot_rb2 [row gm_rb2 r $xrb $y $rb2 {vss x} {vbg rxm}]
 
-# coupling capacitors over and under the loads, mirrored; dp and dn rise to them in metal4
+# coupling capacitors over and under the loads, mirrored, with dp and dn rising to them in metal4
 set ycc1 [expr {$ytop_l1 + 1.0}]
 set ycc2 [expr {$ybot_l2 - 1.0 - $hc}]
 caparray cc1 $xcc $ycc1 {quad Cc1a} {Cc1a Cc1b Cc1c Cc1d} 2
@@ -518,7 +518,7 @@ captab cc2 dn $xdp [expr {$ycc2 + $hc + 2.0}]
 trunk dp $xdp {gm_pair cc1}
 trunk dn $xdp {gm_pair cc2}
 
-# input capacitors at the left: the RF pins on one side, the gate tracks on the other
+# input capacitors at the left, the RF pins on one side and the gate tracks on the other
 set ycin1 1.0
 set ycin2 [expr {-1.0 - $hin}]
 caparray cin1 $xa $ycin1 {gm Cin1a} {Cin1a Cin1b Cin1c Cin1d} 2
@@ -530,7 +530,7 @@ captab cin2 g2 [expr {$xa + $win + 2.0}] [ty gm_pair g2] gm_pair,g2
 pin rfp metal5 [expr {$xa - 2.0}] [ty cin1 rfp]
 pin rfn metal5 [expr {$xa - 2.0}] [ty cin2 rfn]
 
-# quad: switch rows on the axis, sinks outside, sharing the common-source track with Cc
+# quad switch rows on the axis, sinks outside, sharing the common-source track with Cc
 set xq [expr {$xcc + $wc + 2.0}]
 # vss shields the LO tracks from the IF ones, and a free track keeps gp off gn
 set qbot {ifp ifn vss gp . gn}
@@ -575,7 +575,7 @@ foreach net {vbl vss xq vdd} {
     incr i
 }
 
-# IF loads above the quad, their decoupling capacitor beside them; IF leaves at the right edge
+# IF loads above the quad with their decoupling capacitor beside them, IF out at the right edge
 set iftr {ifp ifn il vcmfb}
 set ifrows {}
 set units {}
@@ -607,7 +607,7 @@ lassign [capsize $cblif 1 1] wbl hbl
 set xbl [expr {$ifx(il) + 2.0}]
 set ybl [expr {$yif + [llength $iftr] * $pitch_track + 1.5}]
 caparray if_cbl $xbl $ybl {ifload Cbl} XCbl 1
-# Tab il onto its own trunk, left of the capacitor: the quad's vdd trunk runs under its right edge.
+# Tab il onto its own trunk left of the capacitor, because the quad's vdd trunk runs under its right edge.
 captab if_cbl il $ifx(il) [ty if_load0 il] if_load0,il
 captab if_cbl vdd [expr {$xbl + $wbl / 2}] [expr {$ybl + $hbl + 1.5}]
 set xend [expr {max($xbl + $wbl, $qx(rvdd)) + 2.5}]
@@ -690,8 +690,8 @@ foreach net {ifp ifn il vcmfb} {
     lappend track(if_load0,$net) $xend
     pin $net metal3 $xend [ty if_load0 $net]
 }
-# tracks, each from its first to its last connection; as wide as a via pad, so that two pads close
-# together leave no notch
+# tracks, each from its first to its last connection and as wide as a via pad, so that two pads
+# close together leave no notch
 foreach key [array names track] {
     set xs [lrange $track($key) 1 end]
     if {[llength $xs] < 2} continue

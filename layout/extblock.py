@@ -1,4 +1,4 @@
-# Add EXTBlock (111/0) over every rppd body, which Magic's GDS lacks: the resistor's poly grown 0.18 um.
+# Adds the EXTBlock (111/0) that Magic's GDS lacks, the poly of every rppd body grown 0.18 um
 import sys
 import klayout.db as db
 

@@ -1,19 +1,12 @@
-* ulu_fold: the whole mixer macro. core + cmfb + bias + trim, hand-written above the leaf schematics.
-* Pins as in the architecture: RF and LO AC-coupled inside, IF out with its CM set by the CMFB near 0.62 vdd,
-* trim3..trim0 static CMOS (trim3 the MSB, default 1000), one ground.
-*
-* ulu_fold_open is the same macro with two nets brought out for the benches that need them (design
-* review DR3): the quad's gates gp, gn (to hold an LO phase) and the CMFB loop cut at the amplifier
-* output into vcmfb_amp and vcmfb_load (for the loop-gain probe). ulu_fold joins them again, so every
-* bench simulates the one netlist.
-*
-* Wire loads (cparasitic, the kit's wire-load capacitor) are estimates of the routing between the
-* blocks until the macro is drawn: about 0.1 fF/um of Metal2 over the run lengths in brackets.
+* ulu_fold: the whole macro
 .subckt ulu_fold_open rfp rfn lop lon ifp ifn gp gn vcmfb_amp vcmfb_load trim3 trim2 trim1 trim0 vdd vss
+* The benches reach the quad's gates gp, gn and the CMFB loop cut at vcmfb here. ulu_fold joins
+* them again, so that every bench simulates the one netlist.
 xcore rfp rfn lop lon ifp ifn gp gn vcmfb_load igm iq il vdd vss core
 xcmfb ifp ifn vcmfb_amp icm vdd vss cmfb
 xbias itrim iq icm il vdd vss bias
 xtrim itrim igm trim3 trim2 trim1 trim0 vdd vss trim
+* estimated wire loads between the blocks, about 0.1 fF/um of Metal2
 * pins to the core (50 um each)
 xwrfp rfp vss cparasitic C=5f
 xwrfn rfn vss cparasitic C=5f
@@ -22,7 +15,7 @@ xwlon lon vss cparasitic C=5f
 * IF: core to pins and to the CMFB sense (150 um each)
 xwifp ifp vss cparasitic C=15f
 xwifn ifn vss cparasitic C=15f
-* bias and control nets between blocks (100 um each; vcmfb split evenly over its two halves)
+* bias and control nets (100 um each, vcmfb split over its two halves)
 xwca vcmfb_amp vss cparasitic C=5f
 xwcl vcmfb_load vss cparasitic C=5f
 xwgm igm vss cparasitic C=10f

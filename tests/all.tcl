@@ -1,11 +1,4 @@
-# all.tcl -- runs every tests/*.test file (each in its own tclsh) and sums the results.
-#
-#   tclsh tests/all.tcl ?-file PATTERN? ?-match PATTERN?
-#
-# The last line is `N passed, N failed`, alone on its line. The exit status is 1 if any test
-# failed or errored, or a test file did not finish, except tests listed in tests/misses.txt
-# (one test name a line, then its reason): those are printed as listed misses, are not counted
-# in `failed`, and do not fail the run. A listed miss that passes is said so.
+# all.tcl -- runs every tests/*.test in its own tclsh and sums the results
 
 package require Tcl 8.6
 

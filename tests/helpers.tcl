@@ -1,5 +1,4 @@
-# helpers.tcl -- shared set-up of the ulu-fold Tcl tests: paths, a scratch folder, a raw file
-# writer, sampled sines, and runners for ngspice and for the trim/measure commands.
+# helpers.tcl -- shared set-up of the Tcl tests
 
 package require Tcl 8.6
 package require tcltest 2.5

@@ -1,6 +1,4 @@
-# measure.test -- the amplitude measurement: sines of known amplitude, evenly and unevenly
-# sampled; refusals of a short run, a coarse step, an incoherent window and a dirty log; the
-# CLI of the benches' post scripts (mixer, iip3, band).
+# measure.test -- the amplitude measurement and the post scripts' command line
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

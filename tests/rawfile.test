@@ -1,5 +1,4 @@
-# rawfile.test -- the ngspice raw reader: binary and ASCII read equal; truncated, complex,
-# time-less and missing files are refused.
+# rawfile.test -- the ngspice raw reader
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

@@ -1,5 +1,4 @@
-# search.test -- the MSB-first code search on fake amplitudes: kept bits, the nearer of the
-# result and its upper neighbour, the clamps at 0000 and 1111, no code measured twice.
+# search.test -- the MSB-first code search on fake amplitudes
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

@@ -1,50 +1,4 @@
-# measure.tcl -- IF and RF amplitudes from ngspice transients, for the trim procedure and the
-# benches' post scripts of ulu-fold.
-#
-# A tone's amplitude is read over a coherent window [t0, t1): the window must hold a whole
-# number of its periods. The simulator's variable-step samples are first resampled by linear
-# interpolation onto an even grid of N points over [t0, t1) (end point excluded), and the
-# amplitude is the single DFT bin at f:
-#     A = 2/N |sum_k x(t_k) exp(-j 2 pi f t_k)|,   t_k = t0 + k (t1 - t0)/N.
-# N gives at least 8 points per period of the highest frequency in the run and a grid step no
-# coarser than the step bound.
-#
-# A run is refused (error code {ULUFOLD REFUSED}, message on stderr from the CLI, no figure)
-# unless
-#   - the time vector covers the window: first <= t0 and last >= t1, within 1 fs;
-#   - the largest simulator step inside the window is within the bound (default 1/30 of the
-#     period of the highest frequency in the run; 0.1 % is allowed over it, so that a deck
-#     written with the bound rounded to three figures, 5.75 ps at 5.8 GHz, passes);
-#   - the window holds a whole number of periods of every tone read, within 1e-6 of a period;
-#   - the log is clean: no 'Timestep too small', 'timestep too small', 'aborted', 'Error' or
-#     'error:', and it says 'Simulation executed' and names the raw file as written.
-#
-# Library API (times in s, frequencies in Hz, signals in V or A)
-#   measure::diff A B                       -> A - B, point by point
-#   measure::check_window T T0 T1 MAXSTEP   -> largest step inside the window, or refuses
-#   measure::check_coherent F T0 T1         -> number of whole periods, or refuses
-#   measure::grid_size T0 T1 FMAX MAXSTEP   -> N
-#   measure::resample T X T0 T1 N           -> the N even-grid samples
-#   measure::bin XS T0 T1 F                 -> amplitude of the bin at F of even-grid samples
-#   measure::amplitude T X F T0 T1 ?-fmax F? ?-maxstep S?   -> amplitude at F
-#   measure::amplitudes T X FREQS T0 T1 ?-fmax F? ?-maxstep S? -> one amplitude per frequency
-#   measure::mean T X T0 T1 -fmax F ?-maxstep S?            -> mean over the window
-#   measure::minimum T X T0 T1              -> lowest value over the window
-#   measure::read_text PATH WHAT            -> a file's text; a missing file is refused
-#   measure::failure_line TEXT              -> a log's first line telling of a failed run, or ""
-#   measure::check_log LOG ?RAWNAME ...?    -> refuses a failed run
-#   measure::temperatures LOG               -> the temperatures the log says it simulated at
-#   measure::mixer_figures RAWPATH          -> dict: gain_db power_mw if_mv rf_mv if_v rf_v
-#                                              vdd_v (mean v(vdd))
-#   measure::iip3_figures RAWPATH PRF_DBM   -> dict: iip3_low_dbm iip3_high_dbm iip3_dbm
-#   measure::band_figures DIR               -> ordered dict: gain_<MHz>_db ... flatness_db
-#
-# CLI (for the benches' post scripts; reads $SIGNOFF_DIR, prints `name = number` lines)
-#   tclsh trim/measure.tcl mixer                ($SIGNOFF_DIR/mixer.raw, run.log)
-#   tclsh trim/measure.tcl iip3 -prf_dbm P      ($SIGNOFF_DIR/iip3.raw, run.log)
-#   tclsh trim/measure.tcl band                 ($SIGNOFF_DIR/band_<MHz>.raw, run.log)
-# Options for each: -dir DIR (in place of $SIGNOFF_DIR), -log FILE (default DIR/run.log),
-# -maxstep S (in place of the default bound). Any refusal: message on stderr, exit 1, no figure.
+# Tone amplitudes, gain and power from ngspice transients.
 
 package require Tcl 8.6
 package provide ulufold::measure 1.0
@@ -58,7 +12,8 @@ namespace eval measure {
                    fim_high 140e6 t0 15e-9 t1 65e-9}
     # Band: RF from the file name, LO = RF - 100 MHz, window 15 to 35 ns, reference 5800 MHz.
     variable band {fif 100e6 t0 15e-9 t1 35e-9 ref_mhz 5800}
-    # Tolerances: window cover 1 fs; coherence 1e-6 period; step bound 0.1 %.
+    # Tolerances: window cover 1 fs, coherence 1e-6 period. The step bound has 0.1 % over it so
+    # that a deck written with the bound rounded to three figures (5.75 ps at 5.8 GHz) passes.
     variable cover_tol 1e-15
     variable coherent_tol 1e-6
     variable step_tol 1e-3
@@ -85,7 +40,8 @@ proc measure::diff {a b} {
     return [lmap p $a q $b {expr {$p - $q}}]
 }
 
-# Options common to the amplitude procedures; fmax defaults to the highest of freqs.
+# Options common to the amplitude procedures: fmax defaults to the highest of freqs and the step
+# bound to 1/30 of its period.
 proc measure::Options {args freqs} {
     set fmax [tcl::mathfunc::max {*}$freqs]
     set maxstep ""
@@ -105,6 +61,7 @@ proc measure::Options {args freqs} {
     return [list $fmax $maxstep]
 }
 
+# The run must cover [t0, t1] and step within the bound inside it.
 proc measure::check_window {t t0 t1 maxstep} {
     variable cover_tol
     variable step_tol
@@ -144,6 +101,7 @@ proc measure::check_window {t t0 t1 maxstep} {
     return $largest
 }
 
+# A whole number of periods in the window, so the bin leaks nothing from the tone itself.
 proc measure::check_coherent {f t0 t1} {
     variable coherent_tol
     if {!($f > 0)} {
@@ -158,6 +116,7 @@ proc measure::check_coherent {f t0 t1} {
     return $whole
 }
 
+# Even grid: 8 points a period of fmax at least, and no coarser than the step bound.
 proc measure::grid_size {t0 t1 fmax maxstep} {
     set span [expr {$t1 - $t0}]
     set n1 [expr {int(ceil(8.0 * $fmax * $span - 1e-9))}]
@@ -196,6 +155,7 @@ proc measure::resample {t x t0 t1 n} {
     return $out
 }
 
+# One DFT bin of the even grid: 2/N |sum x_k exp(-j 2 pi f t_k)|.
 proc measure::bin {xs t0 t1 f} {
     variable pi
     set n [llength $xs]

@@ -1,25 +1,4 @@
-# rawfile.tcl -- reads ngspice raw files (binary and ASCII) holding real, transient data.
-#
-# A raw file is one or more plots, each a text header (Title, Date, Plotname, Flags,
-# No. Variables, No. Points, Variables) followed by "Binary:" (little-endian doubles, one
-# point after another, every variable of a point together) or "Values:" (for each point its
-# index, then one value per variable). The reader takes the first plot that holds a `time`
-# variable and refuses, with an error whose code is {ULUFOLD REFUSED}:
-#   - a missing or unreadable file;
-#   - a header that does not parse (no point count, variable list cut short);
-#   - a file holding fewer bytes or values than its header's point count (a truncated file);
-#   - a file with no `time` vector;
-#   - complex data (an AC or noise result is not a transient).
-#
-# API
-#   rawfile::read PATH        -> raw (a dict; treat it as opaque and use the procedures below)
-#   rawfile::names RAW        -> the variable names as written in the file, in file order
-#   rawfile::has RAW NAME     -> 1 if the vector exists (under any of its aliases)
-#   rawfile::vector RAW NAME  -> the vector as a list of doubles (refuses an absent vector)
-#   rawfile::npoints RAW      -> the number of points
-#   rawfile::meta RAW KEY     -> title, plotname, flags, file
-# Names are matched without case, and each of v(x) / x and i(x) / x#branch stands for the
-# other, so v(qcp) finds a vector computed in .control as `qcp`.
+# Reader of ngspice raw files (real transient data).
 
 package require Tcl 8.6
 package provide ulufold::rawfile 1.0
@@ -76,6 +55,7 @@ proc rawfile::read {path} {
         Refuse "raw file $path holds no plot"
     }
 
+    # the first plot with a time vector
     set chosen {}
     set complex 0
     foreach plot $plots {
@@ -100,7 +80,9 @@ proc rawfile::read {path} {
     return $chosen
 }
 
-# Parses one plot starting at byte offset pos; returns {plot nextpos}.
+# Parses one plot starting at byte offset pos; returns {plot nextpos}. After the text header,
+# Binary: holds little-endian doubles point after point, and Values: each point's index and then
+# one value a variable.
 proc rawfile::ReadPlot {data pos path} {
     set title ""
     set plotname ""

@@ -1,28 +1,4 @@
-# search.tcl -- the 4-bit trim code search of ulu-fold.
-#
-# MSB first from 0000: for bit 3 down to 0, try code|bit and keep the bit while the measured IF
-# amplitude stays at or below the target, 10 dB over the RF pin amplitude of the same run. Then
-# take the nearer, in dB to the target, of the result and its upper neighbour (result + 1); a
-# tie keeps the result (the lower current). The ends clamp and say so in range_end:
-#   - result 1111: no upper neighbour, range_end = 1 (high: the gain is short even at 1111);
-#   - result 0000 with 0000 itself above the target: code 0000, range_end = -1 (low);
-#   - otherwise range_end = 0.
-# No code is measured twice within one search: at most 5 measurements (4 trials, then the
-# neighbour, or 0000 itself when every trial was over the target).
-#
-# API
-#   search::run MEASURE ?-target_db DB?  -> dict with keys
-#       code       the chosen code (0..15)
-#       range_end  -1, 0 or 1
-#       result     the code the MSB-first pass ended on
-#       order      the codes in the order they were measured
-#       runs       dict code -> the measurement dict of that code
-#   MEASURE is a command prefix called as {*}MEASURE CODE; it returns a dict holding at least
-#   if_v (the IF amplitude) and rf_v (the RF pin amplitude of the same run), in volts; other
-#   keys are kept in `runs`. An error from it stops the search and passes through.
-#   search::bits CODE                    -> "0101"
-#   search::distance_db M ?TARGET_DB?    -> |20 log10(if_v / (rf_v 10^(TARGET_DB/20)))|
-#   search::above M ?TARGET_DB?          -> 1 if if_v is over the target
+# The 4-bit trim code search, MSB first on the IF amplitude.
 
 package require Tcl 8.6
 package provide ulufold::search 1.0
@@ -35,6 +11,7 @@ proc search::bits {code} {
     return [format %04b $code]
 }
 
+# MEASURE must give if_v and rf_v of one run, both positive.
 proc search::Check {m code} {
     foreach k {if_v rf_v} {
         if {![dict exists $m $k] || ![string is double -strict [dict get $m $k]]} {
@@ -49,6 +26,7 @@ proc search::Check {m code} {
     }
 }
 
+# target: TARGET_DB (10 dB) over the RF pin amplitude of the same run
 proc search::target {m {db ""}} {
     variable target_db
     if {$db eq ""} { set db $target_db }
@@ -86,6 +64,7 @@ proc search::run {measure args} {
         return [dict get $runs $code]
     }}
 
+    # MSB first: keep a bit while the IF stays at or below the target
     set code 0
     foreach bit {8 4 2 1} {
         set trial [expr {$code | $bit}]
@@ -96,6 +75,8 @@ proc search::run {measure args} {
     }
     set result $code
 
+    # Clamp at the ends and say so: 1111 has no upper neighbour, and 0000 over the target is
+    # as low as the current goes.
     if {$result == 15} {
         set chosen 15
         set range_end 1
@@ -106,7 +87,7 @@ proc search::run {measure args} {
             set range_end -1
         } else {
             set up [apply $get $measure [expr {$result + 1}] runs order]
-            # nearer by more than rounding; a tie keeps the result
+            # nearer by more than rounding; a tie keeps the result, the lower current
             if {[distance_db $up $db] < [distance_db $m $db] - 1e-9} {
                 set chosen [expr {$result + 1}]
             } else {

@@ -1,48 +1,4 @@
-# trim.tcl -- the production trim of ulu-fold: sets the transconductor's 4-bit code, then holds
-# it at the corner's own supply and temperature. It is signoff's command bench `trim`.
-#
-# Search: at 27 C and 1.2 V, RF -30 dBm, the MSB-first search of search.tcl on the IF
-# amplitude (target 10 dB over the RF pin amplitude of the same run). Hold: the found code at
-# the corner's supply and temperature, RF -30 dBm (gain, supply power) and -20 dBm (gain).
-# Where the hold conditions are the search conditions (tt), the search's run of the code is the
-# -30 dBm hold. At most 7 ngspice runs a call, each in its own subfolder.
-#
-# Every deck is: a title line, the header with its one `.temp` line and its one `.param vdd=`
-# line replaced by the run's conditions (a header with zero or several of either is refused),
-# `.include` of the netlist, then the template bench/mixer.sp after its title line with its one
-# `.param trim_code=` and its one `.param prf_dbm=` line replaced and $ROOT set to the project
-# root. After each run the temperature is read back from the log ('Doing analysis at TEMP =')
-# and the supply from the raw file (mean v(vdd) over the window, within 1 mV); a mismatch with
-# what the deck asked for is refused. So are a failed run, a dirty log and a raw file that
-# does not cover the window with the step bound (measure.tcl).
-#
-# Use
-#   under signoff (command bench): tclsh trim/trim.tcl
-#       reads SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_CORNER
-#   outside signoff:               tclsh trim/trim.tcl -corner C ?-seed S?
-#       writes its own header for C (tt ss ff: the process at 27 C and 1.2 V; tt ss_hot ss_cold
-#       ff_cold: the sign-off corners), seed S > 0 takes the kit's mismatch MOS sections and
-#       `.option seed=S`; the netlist is build/xschem/*.spice; runs in build/trim/C_seedS/
-#   gain at every code:            tclsh trim/trim.tcl -sweep -corner C ?-seed S?
-#   either, also:                  -dir DIR  -template FILE  -netlist FILE
-# Prints `name = number` lines (code, range_end, gain_before_db, gain_trimmed_db, gain_db,
-# gain_20_db, gain_change_db, power_mw, search_temp_c, search_vdd_v, hold_temp_c,
-# hold_vdd_v, runs) and `# code 0101`. Any failure: message on stderr, exit 1, no figure.
-#
-# Library API (errors carry the code {ULUFOLD REFUSED})
-#   trim::corner_header CORNER SEED ?PDK_ROOT?  -> header text for a corner outside signoff
-#   trim::corner_conditions CORNER              -> {temp vdd} of a corner
-#   trim::rewrite_header TEXT TEMP VDD          -> the header with its .temp and vdd replaced
-#   trim::fill_template TEXT CODE PRF ROOT      -> the template's body, params replaced
-#   trim::make_deck HEADER NETLIST TEMPLATE CODE PRF TEMP VDD ROOT TITLE -> a whole deck
-#   trim::simulate CTX TAG PRF TEMP VDD CODE    -> one run's figures (measure::mixer_figures
-#                                                  plus dir, temp_c, code, prf_dbm)
-#   trim::context ARGV                          -> CTX, from the options and the environment
-#   trim::run_trim CTX / trim::run_sweep CTX    -> the text to print
-#   trim::main ARGV                             -> exit status
-# The same mismatch sample holds across the separate runs of one call: with one
-# `.option seed=N`, the kit's mismatch draws depend on the seed and the netlist, not on
-# trim_code or prf_dbm (checked on two sg13_lv_nmos at two seeds).
+# Production trim of ulu-fold; usage and API with -help.
 
 package require Tcl 8.6
 package provide ulufold::trim 1.0
@@ -57,10 +13,21 @@ namespace eval trim {
     variable search_vdd 1.2
     variable prf_low -30
     variable prf_high -20
-    variable budget 7
     variable vdd_tol 1e-3
     variable temp_tol 1e-3
     variable runs 0
+
+    # run budgets: the hold is a search (5 at most) and the eight cells off 27 C and 1.2 V
+    variable budget 7
+    variable sweep_budget 16
+    variable hold_budget 13
+
+    # hold grid and the limit of the gain after trim
+    variable hold_temps {-40 27 85}
+    variable hold_vdds {1.08 1.2 1.32}
+    variable after_min 8.0
+    variable after_max 12.0
+
     # name -> process, res/cap/hbt corner, diode corner, vdd, temp
     variable corners {
         tt      {tt typ tt 1.2  27}
@@ -70,6 +37,15 @@ namespace eval trim {
         ss_cold {ss wcs ss 1.08 -40}
         ff_cold {ff bcs ff 1.32 -40}
     }
+
+    # view -> its netlists, from the project root
+    variable views {
+        extracted {build/extracted/core.spice build/xschem/cmfb.spice build/xschem/bias.spice
+                   build/xschem/trim.spice}
+        schematic {build/xschem/gm.spice build/xschem/quad.spice build/xschem/ifload.spice
+                   build/xschem/cmfb.spice build/xschem/bias.spice build/xschem/trim.spice}
+    }
+    variable extracted_mark "* core, extracted by Magic"
 }
 
 proc trim::Fail {msg} {
@@ -116,6 +92,9 @@ proc trim::corner_header {corner seed {pdk ""}} {
     lappend h ".lib [file join $models cornerHBT.lib] hbt_$rc"
     lappend h ".lib [file join $models cornerDIO.lib] dio_$dio"
     lappend h ".include [file join $models sg13g2_bondpad.lib]"
+    # With one .option seed the kit's mismatch draws depend on the seed and the netlist only,
+    # not on trim_code or prf_dbm, so every run of a call sees the same sample (checked on two
+    # sg13_lv_nmos at two seeds).
     if {$seed > 0} {
         lappend h ".option seed=$seed"
     }
@@ -132,7 +111,8 @@ proc trim::corner_conditions {corner} {
     return [list $temp $vdd]
 }
 
-# Replaces the header's one .temp line and its one vdd assignment; refuses zero or several.
+# ngspice silently keeps the last of several .temp lines (and the last vdd), so a header with
+# two could run at a condition other than the one we write. Refuse zero or several of either.
 proc trim::rewrite_header {text temp vdd} {
     set out {}
     set ntemp 0
@@ -202,6 +182,8 @@ proc trim::fill_template {text code prf root} {
     return [join $out "\n"]\n
 }
 
+# The netlist is included ahead of the template's own spice/core.spice. ngspice keeps the first
+# .subckt of a name and ignores the later one, so the netlist's core is the one simulated.
 proc trim::make_deck {header netlist template code prf temp vdd root title} {
     set h [rewrite_header $header $temp $vdd]
     set body [fill_template $template $code $prf $root]
@@ -245,10 +227,9 @@ proc trim::Num {x fmt} {
 }
 
 # One ngspice run of the template; returns the mixer figures and the read-back conditions.
-proc trim::simulate {ctx tag prf temp vdd code} {
+# The deck and .spiceinit of one run, in a folder of its own
+proc trim::prepare {ctx tag prf temp vdd code} {
     variable runs
-    variable vdd_tol
-    variable temp_tol
     if {$runs >= [dict get $ctx budget]} {
         Fail "run budget of [dict get $ctx budget] ngspice runs spent"
     }
@@ -261,10 +242,14 @@ proc trim::simulate {ctx tag prf temp vdd code} {
     Write [file join $dir deck.sp] [make_deck [dict get $ctx header] [dict get $ctx netlist] \
         [dict get $ctx template] $code $prf $temp $vdd [dict get $ctx root] $title]
     Write [file join $dir .spiceinit] [spiceinit $ctx]
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b deck.sp >& run.log} msg opts]
-    cd $here
+    return [dict create name $name dir $dir prf $prf temp $temp vdd $vdd code $code]
+}
+
+# The figures of a finished run, given how ngspice exited
+proc trim::finish {run rc msg opts} {
+    variable vdd_tol
+    variable temp_tol
+    dict with run {}
     if {$rc} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} {
@@ -277,6 +262,7 @@ proc trim::simulate {ctx tag prf temp vdd code} {
         }
         Fail "ngspice did not run in $dir: $msg"
     }
+
     set log [file join $dir run.log]
     set raw [file join $dir mixer.raw]
     if {[catch {measure::check_log $log $raw} msg]} {
@@ -285,6 +271,9 @@ proc trim::simulate {ctx tag prf temp vdd code} {
     if {[catch {measure::mixer_figures $raw} m]} {
         Fail "$name: $m"
     }
+
+    # Read the conditions back: an .option temp in a deck, or a supply that ignores {vdd},
+    # would otherwise go unnoticed.
     set temps [measure::temperatures $log]
     if {[llength $temps] == 0} {
         Fail "$name: the log does not say the temperature it simulated at"
@@ -305,8 +294,74 @@ proc trim::simulate {ctx tag prf temp vdd code} {
     return $m
 }
 
+# One ngspice run of the template; returns the mixer figures and the read-back conditions.
+proc trim::simulate {ctx tag prf temp vdd code} {
+    set run [prepare $ctx $tag $prf $temp $vdd $code]
+    set here [pwd]
+    cd [dict get $run dir]
+    set rc [catch {exec ngspice -b deck.sp >& run.log} msg opts]
+    cd $here
+    return [finish $run $rc $msg $opts]
+}
+
+# Runs of {tag prf temp vdd code} at most `workers` at a time, each in its own folder; returns
+# their figures in order. Every started run is waited for before a failure is raised.
+proc trim::simulate_all {ctx specs workers} {
+    set prepared [lmap spec $specs { prepare $ctx {*}$spec }]
+    set running {}
+    set done {}
+    set here [pwd]
+    foreach run $prepared {
+        if {[llength $running] >= $workers} {
+            lappend done [Wait [lindex $running 0]]
+            set running [lrange $running 1 end]
+        }
+        cd [dict get $run dir]
+        set rc [catch {open "|ngspice -b deck.sp >& run.log" w} chan opts]
+        cd $here
+        lappend running [list $run $rc $chan $opts]
+    }
+    foreach item $running {
+        lappend done [Wait $item]
+    }
+    set out {}
+    foreach item $done {
+        lassign $item ok value
+        if {!$ok} {
+            Fail $value
+        }
+        lappend out $value
+    }
+    return $out
+}
+
+proc trim::Wait {item} {
+    lassign $item run rc chan opts
+    if {$rc} {
+        set msg $chan
+    } else {
+        set rc [catch {close $chan} msg opts]
+    }
+    if {[catch {finish $run $rc $msg $opts} m]} {
+        return [list 0 $m]
+    }
+    return [list 1 $m]
+}
+
 proc trim::Same {a b} {
     return [expr {abs($a - $b) < 1e-9}]
+}
+
+proc trim::core_view {netlist} {
+    set text [Read $netlist netlist]
+    return [expr {[regexp -line {^\* core, extracted by Magic} $text] ? "extracted" : "schematic"}]
+}
+
+proc trim::Search {ctx} {
+    variable search_temp
+    variable search_vdd
+    variable prf_low
+    return [search::run [list trim::simulate $ctx search $prf_low $search_temp $search_vdd]]
 }
 
 proc trim::run_trim {ctx} {
@@ -314,11 +369,14 @@ proc trim::run_trim {ctx} {
     variable search_vdd
     variable prf_low
     variable prf_high
-    set s [search::run [list trim::simulate $ctx search $prf_low $search_temp $search_vdd]]
+    variable runs
+    set s [Search $ctx]
     set code [dict get $s code]
     set sruns [dict get $s runs]
     set before [dict get $sruns 8]
     set trimmed [dict get $sruns $code]
+
+    # hold
     set htemp [dict get $ctx hold_temp]
     set hvdd [dict get $ctx hold_vdd]
     if {[Same $htemp $search_temp] && [Same $hvdd $search_vdd]} {
@@ -327,7 +385,7 @@ proc trim::run_trim {ctx} {
         set h30 [simulate $ctx hold30 $prf_low $htemp $hvdd $code]
     }
     set h20 [simulate $ctx hold20 $prf_high $htemp $hvdd $code]
-    variable runs
+
     set f {}
     lappend f code [Num $code %d]
     lappend f range_end [Num [dict get $s range_end] %d]
@@ -346,9 +404,7 @@ proc trim::run_trim {ctx} {
     foreach {k v} $f {
         append text "$k = $v\n"
     }
-    set view [expr {[regexp -line {^\* core, extracted by Magic} [Read [dict get $ctx netlist] netlist]]
-                    ? "extracted" : "schematic"}]
-    append text "# core $view\n"
+    append text "# core [core_view [dict get $ctx netlist]]\n"
     append text "# code [search::bits $code]"
     append text " (searched [join [lmap c [dict get $s order] {search::bits $c}] { }])\n"
     return $text
@@ -366,9 +422,264 @@ proc trim::run_sweep {ctx} {
     return $text
 }
 
+# The search, then its code held on every cell of the grid; returns a Markdown page.
+proc trim::run_hold {ctx} {
+    variable search_temp
+    variable search_vdd
+    variable prf_low
+    variable hold_temps
+    variable hold_vdds
+    set s [Search $ctx]
+    set code [dict get $s code]
+    set cells [dict create]
+    foreach temp $hold_temps {
+        foreach vdd $hold_vdds {
+            if {[Same $temp $search_temp] && [Same $vdd $search_vdd]} {
+                set m [dict get $s runs $code]
+            } else {
+                set m [simulate $ctx hold_${temp}c_${vdd}v $prf_low $temp $vdd $code]
+            }
+            dict set cells [list $temp $vdd] $m
+        }
+    }
+    return [hold_page $ctx $s $cells]
+}
+
+proc trim::Generator {ctx} {
+    set argv [dict get $ctx argv]
+    if {[llength $argv] == 5 && [lindex $argv 0] eq "-hold" && [lindex $argv 1] eq "-corner"
+        && [lindex $argv 3] eq "-seed"} {
+        return "`make hold CORNER=[lindex $argv 2] SEED=[lindex $argv 4]` (trim/trim.tcl -hold)"
+    }
+    return "`tclsh trim/trim.tcl [join $argv]`"
+}
+
+proc trim::Relative {path} {
+    variable root
+    set r [file split $root]
+    set p [file split $path]
+    if {[lrange $p 0 [llength $r]-1] eq $r && [llength $p] > [llength $r]} {
+        return [file join {*}[lrange $p [llength $r] end]]
+    }
+    return $path
+}
+
+proc trim::view_sentence {ctx} {
+    switch -- [dict get $ctx view] {
+        extracted {
+            return "The core is the one extracted from its layout by Magic\
+                    (build/extracted/core.spice), and cmfb, bias and trim are their schematics."
+        }
+        schematic {
+            return "Every block is its schematic netlist (build/xschem), with no extraction."
+        }
+    }
+    set netlist [dict get $ctx netlist]
+    if {[core_view $netlist] eq "extracted"} {
+        return "The netlist is [Relative $netlist], with a core extracted by Magic."
+    }
+    return "The netlist is [Relative $netlist], with no extracted core."
+}
+
+proc trim::Cell {gain} {
+    variable after_min
+    variable after_max
+    set text [format %.2f $gain]
+    if {$gain < $after_min} {
+        append text ", under [Num $after_min %g] dB"
+    } elseif {$gain > $after_max} {
+        append text ", over [Num $after_max %g] dB"
+    }
+    return $text
+}
+
+proc trim::Where {temp vdd} {
+    return "$temp C and [format %.2f $vdd] V"
+}
+
+proc trim::hold_page {ctx s cells} {
+    variable corners
+    variable hold_temps
+    variable hold_vdds
+    variable after_min
+    variable after_max
+    variable search_temp
+    variable search_vdd
+    variable prf_low
+    variable runs
+    set corner [dict get $ctx corner]
+    set seed [dict get $ctx seed]
+    set code [dict get $s code]
+    set bits [search::bits $code]
+    set before [dict get $s runs 8]
+    set trimmed [dict get $s runs $code]
+    lassign [dict get $corners $corner] mos rc dio
+
+    set t "# Gain after trim over supply and temperature, corner $corner, seed $seed\n\n"
+    append t "Generated by [Generator $ctx]; do not edit by hand.\n\n"
+
+    append t [view_sentence $ctx] "\n"
+    append t "The process corner is $corner (MOS $mos, resistors, capacitors and HBTs $rc,\
+              diodes $dio)"
+    if {$seed > 0} {
+        append t ", with the mismatch sample of seed $seed.\n\n"
+    } else {
+        append t ", without mismatch (seed 0).\n\n"
+    }
+
+    append t "The search at [Where $search_temp $search_vdd], RF $prf_low dBm, found code $bits\
+              with [format %.2f [dict get $trimmed gain_db]] dB, against\
+              [format %.2f [dict get $before gain_db]] dB at code 1000 before trim\
+              (codes measured: [join [lmap c [dict get $s order] {search::bits $c}] {, }]).\n"
+    switch -- [dict get $s range_end] {
+        1  { append t "The search ended at the top of the range, short of the 10 dB target.\n" }
+        -1 { append t "The search ended at the bottom of the range, over the 10 dB target.\n" }
+    }
+    append t "The code is then held at every supply and temperature below with RF $prf_low dBm.\
+              The cell at [Where $search_temp $search_vdd] is the search's own run of the code.\
+              The limit of the gain after trim is [Num $after_min %g] to [Num $after_max %g] dB.\
+              The call took $runs ngspice runs in [Relative [dict get $ctx base]].\n\n"
+
+    set head "| temperature |"
+    set rule "|---|"
+    foreach vdd $hold_vdds {
+        append head " [format %.2f $vdd] V |"
+        append rule "---|"
+    }
+    foreach {title key} {"Gain after trim (dB) at code" gain_db "Supply power (mW) at code" power_mw} {
+        append t "$title $bits:\n\n$head\n$rule\n"
+        foreach temp $hold_temps {
+            append t "| $temp C |"
+            foreach vdd $hold_vdds {
+                set value [dict get $cells [list $temp $vdd] $key]
+                if {$key eq "gain_db"} {
+                    append t " [Cell $value] |"
+                } else {
+                    append t " [format %.2f $value] |"
+                }
+            }
+            append t "\n"
+        }
+        append t "\n"
+    }
+
+    # worst cell: the least margin to either limit
+    set outside {}
+    set worst {}
+    foreach temp $hold_temps {
+        foreach vdd $hold_vdds {
+            set g [dict get $cells [list $temp $vdd] gain_db]
+            set margin [expr {min($g - $after_min, $after_max - $g)}]
+            if {$margin < 0} {
+                lappend outside "[format %.2f $g] dB at [Where $temp $vdd]"
+            }
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $g $temp $vdd]
+            }
+        }
+    }
+    lassign $worst margin g temp vdd
+    set limit [expr {$g < ($after_min + $after_max) / 2.0 ? $after_min : $after_max}]
+    set side [expr {$margin < 0 ? "outside" : "inside"}]
+    if {[llength $outside] == 0} {
+        append t "Every cell is within [Num $after_min %g] to [Num $after_max %g] dB."
+    } else {
+        append t "[llength $outside] of [dict size $cells] cells are outside\
+                  [Num $after_min %g] to [Num $after_max %g] dB: [join $outside {, }]."
+    }
+    append t " The worst is [format %.2f $g] dB at [Where $temp $vdd],\
+              [format %.2f [expr {abs($margin)}]] dB $side the [Num $limit %g] dB limit.\n"
+    return $t
+}
+
 proc trim::Usage {} {
-    return "usage: tclsh trim/trim.tcl ?-sweep? ?-corner C ?-seed S?? ?-dir DIR? ?-template FILE?\
-            ?-netlist FILE?\n  (with no -corner: the SIGNOFF_* environment of signoff's command bench)"
+    return "usage: tclsh trim/trim.tcl ?-sweep|-hold? ?-corner C ?-seed S? ?-view V?? ?-dir DIR?\
+            ?-template FILE? ?-netlist FILE?\n  (with no -corner: the SIGNOFF_* environment of\
+            signoff's command bench; -help for more)"
+}
+
+proc trim::Help {} {
+    return {usage: tclsh trim/trim.tcl ?-sweep|-hold? -corner C ?-seed S? ?-view V? ?-dir DIR?
+                           ?-template FILE? ?-netlist FILE?
+       tclsh trim/trim.tcl ?-dir DIR? ?-template FILE? ?-netlist FILE?   (under signoff)
+       tclsh trim/trim.tcl -help
+
+Modes
+  (none)   trim: the code search at 27 C and 1.2 V, RF -30 dBm, then the code held at the
+           corner's supply and temperature at -30 dBm (gain, power) and -20 dBm (gain);
+           at most 7 ngspice runs; where the corner is at 27 C and 1.2 V the search's run of
+           the code is the -30 dBm hold
+  -sweep   the gain at every code at 27 C and 1.2 V; 16 runs
+  -hold    the search, then the code held at 1.08, 1.2, 1.32 V and -40, 27, 85 C at -30 dBm;
+           prints a Markdown page (make hold writes it to doc/trim_hold_C.md); at most 13 runs
+
+Options
+  -corner C     tt ss ff: the process at 27 C and 1.2 V; tt ss_hot ss_cold ff_cold: the
+                sign-off corners. The header is written here, as signoff writes it.
+  -seed S       0 (default): no mismatch; S > 0: the kit's mismatch MOS sections and
+                .option seed=S, one sample for every run of the call
+  -view V       extracted (default): build/extracted/core.spice (make pex) with cmfb, bias
+                and trim from build/xschem; schematic: every block from build/xschem
+  -netlist FILE this netlist in place of the view's
+  -template F   the bench (default bench/mixer.sp)
+  -dir DIR      the run folder (default build/trim/C_seedS, with _sweep or _hold, and
+                _schematic for that view); every run has its own subfolder
+  Under signoff (no -corner) the header, netlist, folder and hold conditions come from
+  SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP, SIGNOFF_VDD, SIGNOFF_CORNER.
+
+Search
+  MSB first from 0000: for bit 3 down to 0, code|bit is kept while the IF amplitude stays at
+  or below the target, 10 dB over the RF pin amplitude of the same run. The nearer (in dB)
+  of the result and result + 1 is taken; a tie keeps the result. At most 5 runs.
+
+Printed figures (trim), one `name = number` a line
+  code             the code found, 0 to 15
+  range_end        0 inside the range; 1 clamped at 1111 (short of the target);
+                   -1 clamped at 0000 (over the target)
+  gain_before_db   gain at code 1000, 27 C, 1.2 V
+  gain_trimmed_db  gain at the code, 27 C, 1.2 V
+  gain_db          gain at the code, hold conditions, -30 dBm
+  gain_20_db       the same at -20 dBm
+  gain_change_db   gain_20_db - gain_db
+  power_mw         supply power, hold conditions, -30 dBm
+  search_temp_c, search_vdd_v, hold_temp_c, hold_vdd_v   conditions read back from the runs
+  runs             ngspice runs of the call
+  then `# core extracted` (or schematic) and `# code 1010 (searched 1000 1100 1010 1011)`.
+  Sweep: gain_code0000_db to gain_code1111_db.
+
+Refusals: `trim: why` on stderr, exit status 1, no figure. Among them: a missing netlist
+(run make pex or make netlist), a header with zero or several .temp or .param vdd= lines,
+a temperature or supply read back off what the deck asked, a failed run or a dirty log,
+a raw file that does not cover the window 15 to 25 ns or steps over 1/30 RF period, and a
+spent run budget.
+
+Library (refusals carry -errorcode {ULUFOLD REFUSED})
+  trim::corner_header CORNER SEED ?PDK_ROOT?   header text of a corner outside signoff
+  trim::corner_conditions CORNER               {temp vdd}
+  trim::rewrite_header TEXT TEMP VDD           the header with its .temp and vdd replaced
+  trim::fill_template TEXT CODE PRF ROOT       the template's body, params replaced
+  trim::make_deck HEADER NETLIST TEMPLATE CODE PRF TEMP VDD ROOT TITLE   a whole deck
+  trim::simulate CTX TAG PRF TEMP VDD CODE     one run: measure::mixer_figures plus dir,
+                                               temp_c, code, prf_dbm
+  trim::context ARGV                           CTX, from the options and the environment
+  trim::run_trim CTX, run_sweep CTX, run_hold CTX   the text to print
+  trim::main ARGV                              exit status
+  search::run MEASURE ?-target_db DB?          dict: code range_end result order runs;
+                                               MEASURE is called as {*}MEASURE CODE and
+                                               returns at least if_v and rf_v (V)
+  search::bits CODE, search::distance_db M ?DB?, search::above M ?DB?
+  measure::mixer_figures RAW                   gain_db power_mw if_mv rf_mv if_v rf_v vdd_v
+  measure::iip3_figures RAW PRF_DBM            iip3_low_dbm iip3_high_dbm iip3_dbm
+  measure::band_figures DIR                    gain_<MHz>_db ... flatness_db
+  measure::amplitude T X F T0 T1 ?-fmax F? ?-maxstep S?, amplitudes, mean, minimum, bin,
+    resample, grid_size, check_window, check_coherent, check_log, temperatures,
+    failure_line, read_text, diff
+  rawfile::read PATH, names, has, vector, npoints, meta
+
+Bench post scripts
+  tclsh trim/measure.tcl mixer|iip3 -prf_dbm P|band ?-dir DIR? ?-log FILE? ?-maxstep S?
+  reads $SIGNOFF_DIR (or DIR) and prints `name = number` lines.
+}
 }
 
 proc trim::Env {name} {
@@ -382,16 +693,58 @@ proc trim::Read {path what} {
     return [measure::read_text $path "$what file"]
 }
 
+# The view's netlists, checked, then joined into one file of the run folder.
+proc trim::join_view {view base} {
+    variable root
+    variable views
+    variable extracted_mark
+    if {![dict exists $views $view]} {
+        Fail "unknown view '$view' (known: [join [dict keys $views] {, }])"
+    }
+    set parts {}
+    foreach part [dict get $views $view] {
+        set path [file join $root $part]
+        set extracted [string match build/extracted/* $part]
+        if {![file isfile $path]} {
+            if {$extracted} {
+                Fail "no extracted core $path: run make pex"
+            }
+            Fail "no schematic netlist $path: run make netlist"
+        }
+        set text [Read $path netlist]
+        if {$extracted && [lindex [Lines $text] 0] ne $extracted_mark} {
+            Fail "$path does not begin with '$extracted_mark': run make pex"
+        }
+        lappend parts $part $text
+    }
+    file mkdir $base
+    set all ""
+    foreach {part text} $parts {
+        append all "* from $part\n" $text
+    }
+    set netlist [file join $base netlist.spice]
+    Write $netlist $all
+    return $netlist
+}
+
 # Builds the run context from the options and, without -corner, signoff's environment.
 proc trim::context {argv} {
     variable root
     variable budget
-    set opts [dict create -sweep 0]
+    variable sweep_budget
+    variable hold_budget
+    set opts [dict create]
+    set mode trim
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set k [lindex $argv $i]
         switch -- $k {
-            -sweep { dict set opts -sweep 1 }
-            -corner - -seed - -dir - -template - -netlist {
+            -sweep - -hold {
+                if {$mode ne "trim"} {
+                    Fail "give one of -sweep and -hold\n[Usage]"
+                }
+                set mode [string range $k 1 end]
+            }
+            -corner - -seed - -view - -dir - -template - -netlist {
                 incr i
                 if {$i >= [llength $argv]} {
                     Fail "$k needs a value\n[Usage]"
@@ -401,10 +754,16 @@ proc trim::context {argv} {
             default { Fail "unknown argument '$k'\n[Usage]" }
         }
     }
-    set sweep [dict get $opts -sweep]
-    set ctx [dict create root $root sweep $sweep budget [expr {$sweep ? 16 : $budget}]]
+    set sweep [expr {$mode eq "sweep"}]
+    set hold [expr {$mode eq "hold"}]
+    set runs [dict get [dict create trim $budget sweep $sweep_budget hold $hold_budget] $mode]
+    set ctx [dict create root $root argv $argv mode $mode sweep $sweep hold $hold budget $runs]
+
     if {[dict exists $opts -corner]} {
         corner_conditions [dict get $opts -corner]
+        if {[dict exists $opts -view] && [dict exists $opts -netlist]} {
+            Fail "give -view or -netlist, not both"
+        }
     } else {
         set missing {}
         foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP
@@ -415,6 +774,15 @@ proc trim::context {argv} {
         }
         if {[llength $missing]} {
             Fail "[join $missing {, }] not set: run under signoff, or give -corner C\n[Usage]"
+        }
+        if {[dict exists $opts -seed]} {
+            Fail "-seed needs -corner (under signoff the header sets the seed)"
+        }
+        if {[dict exists $opts -view]} {
+            Fail "-view needs -corner (under signoff the netlist is SIGNOFF_NETLIST)"
+        }
+        if {$hold} {
+            Fail "-hold needs -corner (its page names the corner and the seed)"
         }
     }
     set template [expr {[dict exists $opts -template] ? [dict get $opts -template]
@@ -428,30 +796,24 @@ proc trim::context {argv} {
         lassign [corner_conditions $corner] temp vdd
         dict set ctx signoff 0
         dict set ctx corner $corner
-        set tag [expr {$sweep ? "${corner}_seed${seed}_sweep" : "${corner}_seed${seed}"}]
+        dict set ctx seed $seed
+        set view [expr {[dict exists $opts -netlist] ? "netlist"
+                        : [dict exists $opts -view] ? [dict get $opts -view] : "extracted"}]
+        dict set ctx view $view
+        set tag ${corner}_seed$seed
+        if {$mode ne "trim"} { append tag _$mode }
+        if {$view eq "schematic"} { append tag _schematic }
         set base [expr {[dict exists $opts -dir] ? [dict get $opts -dir]
                         : [file join $root build trim $tag]}]
-        file mkdir $base
         set base [file normalize $base]
-        if {[dict exists $opts -netlist]} {
+        if {$view eq "netlist"} {
             set netlist [file normalize [dict get $opts -netlist]]
             Read $netlist netlist
+            file mkdir $base
         } else {
-            set parts [lsort [glob -nocomplain -directory [file join $root build xschem] *.spice]]
-            if {[llength $parts] == 0} {
-                Fail "no netlists in [file join $root build xschem] (run make netlist)"
-            }
-            set all ""
-            foreach p $parts {
-                append all "* from [file tail $p]\n" [Read $p netlist]
-            }
-            set netlist [file join $base netlist.spice]
-            Write $netlist $all
+            set netlist [join_view $view $base]
         }
     } else {
-        if {[dict exists $opts -seed]} {
-            Fail "-seed needs -corner (under signoff the header sets the seed)"
-        }
         set corner [Env SIGNOFF_CORNER]
         set base [expr {[dict exists $opts -dir] ? [dict get $opts -dir] : [Env SIGNOFF_DIR]}]
         set header [Read [Env SIGNOFF_HEADER] header]
@@ -471,10 +833,12 @@ proc trim::context {argv} {
         dict set ctx header $header
         dict set ctx signoff 1
         dict set ctx corner $corner
+        dict set ctx view signoff
         file mkdir $base
         set base [file normalize $base]
     }
-    # Refuse a header with zero or several conditions before any run.
+
+    # refuse a header with zero or several conditions before any run
     rewrite_header [dict get $ctx header] $temp $vdd
     dict set ctx base $base
     dict set ctx netlist $netlist
@@ -486,12 +850,16 @@ proc trim::context {argv} {
 proc trim::main {argv} {
     variable runs
     set runs 0
+    if {"-help" in $argv} {
+        puts -nonewline [Help]
+        return 0
+    }
     if {[catch {
         set ctx [context $argv]
-        if {[dict get $ctx sweep]} {
-            set text [run_sweep $ctx]
-        } else {
-            set text [run_trim $ctx]
+        switch -- [dict get $ctx mode] {
+            sweep { set text [run_sweep $ctx] }
+            hold { set text [run_hold $ctx] }
+            default { set text [run_trim $ctx] }
         }
     } msg]} {
         puts stderr "trim: $msg"

@@ -10,187 +10,168 @@ C {iopin.sym} -400 -360 0 0 {name=io3 lab=icm}
 C {iopin.sym} -400 -340 0 0 {name=io4 lab=il}
 C {iopin.sym} -400 -320 0 0 {name=io5 lab=vdd}
 C {iopin.sym} -400 -300 0 0 {name=io6 lab=vss}
-T {bias: self-biased beta multiplier (rppd R1) with NMOS cascodes, I_REF = 20 uA.
-itrim (sink 20 uA) and icm (source 10 uA) are constant gm; iq (source 30 uA) and il (sink 30 uA)
-come from one branch that adds a PTAT core current and a Vgs/rppd current, flat within about 2%
-from -40 to 85 C. Units: NMOS W=1u L=4u and PMOS W=5u L=4u carry 2.5 uA in the core.
-Supply about 0.15 mA at tt.} -400 -700 0 0 0.3 0.3 {}
-T {Beta-multiplier core, cascoded: I_REF = 20 uA (tt, 27 C, 1.2 V), constant gm} -40 -60 0 0 0.3 0.3 {}
+T {bias: reference currents} -400 -700 0 0 0.3 0.3 {}
+T {Beta-multiplier core} -40 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP2 l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vp}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=vp}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vdd}
-T {MP2: core PMOS diode, 8 units of 2.5 uA; L=4u
-for matching; W/L 1.25 per unit keeps |Vgs|
-near 0.56 V so the NMOS cascode fits at 1.08 V} 40 140 0 0 0.2 0.2 {}
+T {MP2: core PMOS diode, 8 units of 2.5 uA.
+L=4u for matching, W/L 1.25 a unit to
+leave the NMOS cascode room at 1.08 V.} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 0 {name=MP1 l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 70 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 300 100 0 0 {name=l6 lab=vp}
 C {lab_pin.sym} 340 130 0 1 {name=l7 lab=vn}
 C {lab_pin.sym} 340 100 0 1 {name=l8 lab=vdd}
-T {MP1: 1:1 with MP2, feeds the MN1 diode} 360 140 0 0 0.2 0.2 {}
+T {MP1: 1:1 with MP2} 360 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=MN1C l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 70 0 1 {name=l9 lab=vn}
 C {lab_pin.sym} 620 100 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 660 130 0 1 {name=l11 lab=n1}
 C {lab_pin.sym} 660 100 0 1 {name=l12 lab=vss}
-T {MN1C: cascode of MN1 at vcn, same density as
-MN2C so MN1 and MN2 see like drains} 680 140 0 0 0.2 0.2 {}
+T {MN1C: cascode, same density as MN2C
+so MN1 and MN2 see like drains} 680 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MN1 l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 70 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 940 100 0 0 {name=l14 lab=vn}
 C {lab_pin.sym} 980 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 980 100 0 1 {name=l16 lab=vss}
-T {MN1: core diode (through MN1C), 8 units of 2.5
-uA, moderate inversion, Vgs about 0.46 V} 1000 140 0 0 0.2 0.2 {}
+T {MN1: core diode, 8 units of 2.5 uA} 1000 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MN2C l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l17 lab=vp}
 C {lab_pin.sym} -20 360 0 0 {name=l18 lab=vcn}
 C {lab_pin.sym} 20 390 0 1 {name=l19 lab=n2}
 C {lab_pin.sym} 20 360 0 1 {name=l20 lab=vss}
-T {MN2C: holds MN2's drain at 0.32-0.41 V
-whatever vdd; without it the drain-induced
-shift moved I_REF 7% over 1.08-1.32 V} 40 400 0 0 0.2 0.2 {}
+T {MN2C: cascode, holds MN2's drain
+against the supply} 40 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 360 0 0 {name=MN2 l=4u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 330 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 300 360 0 0 {name=l22 lab=vn}
 C {lab_pin.sym} 340 390 0 1 {name=l23 lab=ns}
 C {lab_pin.sym} 340 360 0 1 {name=l24 lab=vss}
-T {MN2: K = 4 times MN1 (beta multiplier); Vgs1 -
-Vgs2 = I R1, about 0.12 V} 360 400 0 0 0.2 0.2 {}
+T {MN2: K = 4 to MN1} 360 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 360 0 0 {name=R1 w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 330 0 1 {name=l25 lab=ns}
 C {lab_pin.sym} 640 390 0 1 {name=l26 lab=vss}
-T {R1: about 6 kohm sets I_REF = 20 uA at tt 27
-C; gm(MN1) ~ 1/R1: constant gm} 680 400 0 0 0.2 0.2 {}
-T {Cascode bias vcn for MN1C, MN2C, MTRC} -40 1040 0 0 0.3 0.3 {}
+T {R1: about 6 kohm for I_REF = 20 uA} 680 400 0 0 0.2 0.2 {}
+T {Cascode bias} -40 1040 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPC l=4u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l28 lab=vp}
 C {lab_pin.sym} 20 1230 0 1 {name=l29 lab=vcn}
 C {lab_pin.sym} 20 1200 0 1 {name=l30 lab=vdd}
-T {MPC: half a core unit, 1.25 uA into the
-cascode-bias stack} 40 1240 0 0 0.2 0.2 {}
+T {MPC: half a core unit} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MNCB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1170 0 1 {name=l31 lab=vcn}
 C {lab_pin.sym} 300 1200 0 0 {name=l32 lab=vcn}
 C {lab_pin.sym} 340 1230 0 1 {name=l33 lab=ce}
 C {lab_pin.sym} 340 1200 0 1 {name=l34 lab=vss}
-T {MNCB: replica of one cascode unit at its
-current density: vcn - n2 tracks the cascode's
-Vgs} 360 1240 0 0 0.2 0.2 {}
+T {MNCB: cascode replica at its
+current density} 360 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MNE l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=l35 lab=ce}
 C {lab_pin.sym} 620 1200 0 0 {name=l36 lab=ce}
 C {lab_pin.sym} 660 1230 0 1 {name=l37 lab=ce2}
 C {lab_pin.sym} 660 1200 0 1 {name=l38 lab=vss}
-T {MNE: its falling Vgs plus the rising drop on
-RE hold the cascode sources (n2) at 0.32-0.41
-V from -40 to 85 C} 680 1240 0 0 0.2 0.2 {}
+T {MNE: with RE, holds n2 flat
+over temperature} 680 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 1200 0 0 {name=RE w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1170 0 1 {name=l39 lab=ce2}
 C {lab_pin.sym} 960 1230 0 1 {name=l40 lab=vss}
-T {RE: about 26 kohm, PTAT drop about 32 mV at 27
-C} 1000 1240 0 0 0.2 0.2 {}
-T {Constant-gm output: itrim sink 20 uA (icm is taken from the flat branch)} 1260 -60 0 0 0.3 0.3 {}
+T {RE: about 26 kohm, PTAT drop} 1000 1240 0 0 0.2 0.2 {}
+T {Constant-gm output} 1260 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTR l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l41 lab=ntr}
 C {lab_pin.sym} 1280 100 0 0 {name=l42 lab=vn}
 C {lab_pin.sym} 1320 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 100 0 1 {name=l44 lab=vss}
-T {MTR: itrim = MN1/2 = 10 uA, constant gm} 1340 140 0 0 0.2 0.2 {}
+T {MTR: itrim, half of MN1} 1340 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 100 0 0 {name=MTRC l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 70 0 1 {name=l45 lab=itrim}
 C {lab_pin.sym} 1600 100 0 0 {name=l46 lab=vcn}
 C {lab_pin.sym} 1640 130 0 1 {name=l47 lab=ntr}
 C {lab_pin.sym} 1640 100 0 1 {name=l48 lab=vss}
-T {MTRC: cascode like MN1C; the trim diode sits
-at vdd - 0.55 V, ample for 2 Vds} 1660 140 0 0 0.2 0.2 {}
+T {MTRC: cascode as MN1C} 1660 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MCM l=2u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 70 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1920 100 0 0 {name=l50 lab=vq}
 C {lab_pin.sym} 1960 130 0 1 {name=l51 lab=icm}
 C {lab_pin.sym} 1960 100 0 1 {name=l52 lab=vdd}
-T {MCM: icm = 2.5 I_flat = 11.5 uA from the flat branch, so the
-CMFB's steering range (9 x its tail) tracks the quad sinks it must balance} 1980 140 0 0 0.2 0.2 {}
-T {Temperature-flat branch: I_flat = (Vgs(MA)/R2 + I_ptat)/2.5; iq source and il sink 30 uA each, icm source 11.5 uA} 1260 640 0 0 0.3 0.3 {}
+T {MCM: icm = 2.5 I_flat, from the flat branch
+so that the CMFB's range tracks the quad sinks} 1980 140 0 0 0.2 0.2 {}
+T {Temperature-flat branch} 1260 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=MPB l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1280 800 0 0 {name=l54 lab=vp}
 C {lab_pin.sym} 1320 830 0 1 {name=l55 lab=y}
 C {lab_pin.sym} 1320 800 0 1 {name=l56 lab=vdd}
-T {MPB: one core unit, 2.5 uA (PTAT) biases MA} 1340 840 0 0 0.2 0.2 {}
+T {MPB: one core unit, PTAT bias of MA} 1340 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 800 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 770 0 1 {name=l57 lab=y}
 C {lab_pin.sym} 1600 800 0 0 {name=l58 lab=x}
 C {lab_pin.sym} 1640 830 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1640 800 0 1 {name=l60 lab=vss}
-T {MA: loop forces x = Vgs(MA) at 2.5 uA, about
-0.28 V, falling 0.27 mV/K: the CTAT voltage
-put across R2} 1660 840 0 0 0.2 0.2 {}
+T {MA: sets x = Vgs(MA), the CTAT
+voltage across R2} 1660 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1940 800 0 0 {name=RZ w=1u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1940 770 0 1 {name=l61 lab=y}
 C {lab_pin.sym} 1940 830 0 1 {name=l62 lab=yz}
-T {RZ: about 10.5 kohm, zero near the crossover:
-phase margin 75 deg or more} 1980 840 0 0 0.2 0.2 {}
+T {RZ: about 10.5 kohm, zero near
+the crossover} 1980 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2260 800 0 0 {name=CY w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2260 770 0 1 {name=l63 lab=yz}
 C {lab_pin.sym} 2260 830 0 1 {name=l64 lab=vss}
-T {CY: about 2.4 pF, dominant pole of the x-y-vq
-loop (crossover 5-10 MHz)} 2300 840 0 0 0.2 0.2 {}
+T {CY: about 2.4 pF, dominant pole of
+the x-y-vq loop} 2300 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1060 0 0 {name=MB l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1030 0 1 {name=l65 lab=vq}
 C {lab_pin.sym} 1280 1060 0 0 {name=l66 lab=y}
 C {lab_pin.sym} 1320 1090 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1320 1060 0 1 {name=l68 lab=vss}
-T {MB: carries I_flat = 5 uA; its gate y is the
-NMOS master for il} 1340 1100 0 0 0.2 0.2 {}
+T {MB: I_flat, master for il} 1340 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1060 0 0 {name=MQD l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 1030 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1600 1060 0 0 {name=l70 lab=vq}
 C {lab_pin.sym} 1640 1090 0 1 {name=l71 lab=vq}
 C {lab_pin.sym} 1640 1060 0 1 {name=l72 lab=vdd}
-T {MQD: PMOS diode of I_flat, master for iq;
-L=2u: at L=4u the 20 units of gate on vq cut
-the loop's phase margin to 35-43 deg} 1660 1100 0 0 0.2 0.2 {}
+T {MQD: I_flat diode, master for iq.
+L=2u because at L=4u the 20 units of gate
+on vq cost the loop its phase margin.} 1660 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1060 0 0 {name=MQX l=2u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 1030 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1920 1060 0 0 {name=l74 lab=vq}
 C {lab_pin.sym} 1960 1090 0 1 {name=l75 lab=x}
 C {lab_pin.sym} 1960 1060 0 1 {name=l76 lab=vdd}
-T {MQX: returns 2.5 I_flat into x, where it must
-equal x/R2 + I(MSK): I_flat = (Vgs(MA)/R2 +
-I_ptat)/2.5} 1980 1100 0 0 0.2 0.2 {}
+T {MQX: returns 2.5 I_flat into x, which gives
+I_flat = (Vgs(MA)/R2 + I_ptat)/2.5} 1980 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2260 1060 0 0 {name=R2 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2260 1030 0 1 {name=l77 lab=x}
 C {lab_pin.sym} 2260 1090 0 1 {name=l78 lab=vss}
-T {R2: about 31 kohm, CTAT current Vgs(MA)/R2,
-about 9 uA at 27 C} 2300 1100 0 0 0.2 0.2 {}
+T {R2: about 31 kohm, CTAT current} 2300 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1320 0 0 {name=MSK l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1290 0 1 {name=l79 lab=x}
 C {lab_pin.sym} 1280 1320 0 0 {name=l80 lab=vn}
 C {lab_pin.sym} 1320 1350 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1320 1320 0 1 {name=l82 lab=vss}
-T {MSK: one core unit, PTAT 2.5 uA out of x;
-ratio to R2 current set for a flat I_flat from
--40 to 85 C} 1340 1360 0 0 0.2 0.2 {}
+T {MSK: one core unit, PTAT current out of x.
+Its ratio to the R2 current flattens I_flat.} 1340 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1320 0 0 {name=MIQ l=2u w=50u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 1290 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1600 1320 0 0 {name=l84 lab=vq}
 C {lab_pin.sym} 1640 1350 0 1 {name=l85 lab=iq}
 C {lab_pin.sym} 1640 1320 0 1 {name=l86 lab=vdd}
-T {MIQ: iq = 10 I_flat = 46 uA, so the quad sinks take 0.5 mA a side; no cascode: the
-quad node reaches vdd - 0.3 V at 1.08 V} 1660 1360 0 0 0.2 0.2 {}
+T {MIQ: iq = 10 I_flat. No cascode, because the
+quad node reaches vdd - 0.3 V at 1.08 V.} 1660 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1320 0 0 {name=MIL l=4u w=11u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 1290 0 1 {name=l87 lab=il}
 C {lab_pin.sym} 1920 1320 0 0 {name=l88 lab=y}
 C {lab_pin.sym} 1960 1350 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1960 1320 0 1 {name=l90 lab=vss}
-T {MIL: il = 5.5 I_flat, 25 uA, from the same branch as
-iq, so il tracks iq over process and
-temperature} 1980 1360 0 0 0.2 0.2 {}
-T {Start-up: injects only while the core is dead; current = v(nsu)/RSU} 2560 -60 0 0 0.3 0.3 {}
+T {MIL: il = 5.5 I_flat, from the branch
+of iq so that il tracks it} 1980 1360 0 0 0.2 0.2 {}
+T {Start-up} 2560 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MSP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 70 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2580 100 0 0 {name=l92 lab=vn}
@@ -210,12 +191,10 @@ C {lab_pin.sym} 3260 70 0 1 {name=l99 lab=vp}
 C {lab_pin.sym} 3220 100 0 0 {name=l100 lab=sd}
 C {lab_pin.sym} 3260 130 0 1 {name=l101 lab=nsu}
 C {lab_pin.sym} 3260 100 0 1 {name=l102 lab=vss}
-T {MSU: the start-up device: while the core is
-dead sd = vdd and it pulls vp down, up to
-about 16 uA for under 1 us} 3280 140 0 0 0.2 0.2 {}
+T {MSU: start-up device, pulls vp down
+while the core is dead} 3280 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3560 100 0 0 {name=RSU w=0.5u l=19.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3560 70 0 1 {name=l103 lab=nsu}
 C {lab_pin.sym} 3560 130 0 1 {name=l104 lab=vss}
-T {RSU: about 10 kohm (8.9 kohm or more at every
-corner) limits the kick; v(nsu)/RSU is the
-start-up current} 3600 140 0 0 0.2 0.2 {}
+T {RSU: about 10 kohm, at least 8.9 kohm
+at every corner, limits the kick} 3600 140 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb: IF common-mode feedback. rppd sense, 0.64 vdd reference, degenerated pair with a mirror, dominant pole and zero on x, current output} -200 -420 0 0 0.4 0.4 {}
+T {cmfb: IF common-mode feedback} -200 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -360 0 0 {name=p0 lab=ifp}
 C {iopin.sym} -200 -340 0 0 {name=p1 lab=ifn}
 C {iopin.sym} -200 -320 0 0 {name=p2 lab=vcmfb}
@@ -14,11 +14,11 @@ C {iopin.sym} -200 -260 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rs1 w=0.5u l=154u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l100 lab=ifp}
 C {lab_pin.sym} 0 30 0 1 {name=l101 lab=cm}
-T {Rs1: 80 kohm CM sense, 1.2% of the 1 kohm side load. No bypass cmim: with MC1's gate the sense pole is near 0.2 GHz, well above the 20 to 45 MHz crossover} 60 -20 0 0 0.2 0.2 {}
+T {Rs1: 80 kohm CM sense, 1.2% of the side load. It needs no bypass because the sense pole is near 0.2 GHz.} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=Rs2 w=0.5u l=154u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -30 0 1 {name=l102 lab=ifn}
 C {lab_pin.sym} 640 30 0 1 {name=l103 lab=cm}
-T {Rs2: as XRs1} 700 -20 0 0 0.2 0.2 {}
+T {Rs2: as Rs1} 700 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=Rr1 w=0.5u l=104u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} 1280 30 0 1 {name=l105 lab=ref}
@@ -26,76 +26,76 @@ T {Rr1: divider top, 54 kohm} 1340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=Rr2 w=0.5u l=185u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 190 0 1 {name=l106 lab=ref}
 C {lab_pin.sym} 0 250 0 1 {name=l107 lab=vss}
-T {Rr2: divider bottom, 96 kohm: ref = 0.64 vdd, 8 uA at 1.2 V. At 1.08 V and 85 C, 0.69 V leaves the IF loads their 0.26 V vdsat, the 95 mV IF peak and about 15 mV. The quad's switches want the common mode as high as that; its sinks do not see it} 60 200 0 0 0.2 0.2 {}
+T {Rr2: divider bottom, 96 kohm, ref = 0.64 vdd. This is as high as the IF loads' vdsat and the IF peak allow at 1.08 V and 85 C, because the switches want a high common mode.} 60 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MCD w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 190 0 1 {name=l108 lab=icm}
 C {lab_pin.sym} 620 220 0 0 {name=l109 lab=icm}
 C {lab_pin.sym} 660 250 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 660 220 0 1 {name=l111 lab=vss}
-T {MCD: icm diode, 11.5 uA from the bias block, two 2 um fingers} 700 200 0 0 0.2 0.2 {}
+T {MCD: icm diode, two 2 um fingers} 700 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 220 0 0 {name=MC5A w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 190 0 1 {name=l112 lab=t1}
 C {lab_pin.sym} 1260 220 0 0 {name=l113 lab=icm}
 C {lab_pin.sym} 1300 250 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 1300 220 0 1 {name=l115 lab=vss}
-T {MC5A: MC1's tail, one finger of MCD, 5.75 uA} 1340 200 0 0 0.2 0.2 {}
+T {MC5A: MC1 tail, one finger of MCD} 1340 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MC5B w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l116 lab=t2}
 C {lab_pin.sym} -20 440 0 0 {name=l117 lab=icm}
 C {lab_pin.sym} 20 470 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l119 lab=vss}
-T {MC5B: as XMC5A, MC2's tail} 60 420 0 0 0.2 0.2 {}
+T {MC5B: as MC5A, MC2 tail} 60 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 440 0 0 {name=Rd w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 410 0 1 {name=l120 lab=t1}
 C {lab_pin.sym} 640 470 0 1 {name=l121 lab=t2}
-T {Rd: 78 kohm between the pair's sources: gm falls to about 20 uS, so Rz can be large and Cc small. Each side has its own tail, so Rd drops no DC} 700 420 0 0 0.2 0.2 {}
+T {Rd: 78 kohm degeneration, so that Rz can be large and Cc small. It carries no DC because each side has its own tail.} 700 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 440 0 0 {name=MC1 w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l122 lab=o1}
 C {lab_pin.sym} 1260 440 0 0 {name=l123 lab=cm}
 C {lab_pin.sym} 1300 470 0 1 {name=l124 lab=t1}
 C {lab_pin.sym} 1300 440 0 1 {name=l125 lab=vss}
-T {MC1: pair on cm, weak inversion; 4 um2 for offset under 3 mV} 1340 420 0 0 0.2 0.2 {}
+T {MC1: pair on cm, 4 um2 for offset under 3 mV} 1340 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MC2 w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l126 lab=x}
 C {lab_pin.sym} -20 660 0 0 {name=l127 lab=ref}
 C {lab_pin.sym} 20 690 0 1 {name=l128 lab=t2}
 C {lab_pin.sym} 20 660 0 1 {name=l129 lab=vss}
-T {MC2: as XMC1, on ref} 60 640 0 0 0.2 0.2 {}
+T {MC2: as MC1, on ref} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 660 0 0 {name=MC3 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 620 660 0 0 {name=l131 lab=o1}
 C {lab_pin.sym} 660 690 0 1 {name=l132 lab=o1}
 C {lab_pin.sym} 660 660 0 1 {name=l133 lab=vdd}
-T {MC3: mirror diode on the cm side; W/L 8 keeps Vsg near 0.5 V, so the pair keeps 0.2 V at 1.08 V} 700 640 0 0 0.2 0.2 {}
+T {MC3: mirror diode, W/L 8 to leave the pair 0.2 V at 1.08 V} 700 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 660 0 0 {name=MC4 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 1260 660 0 0 {name=l135 lab=o1}
 C {lab_pin.sym} 1300 690 0 1 {name=l136 lab=x}
 C {lab_pin.sym} 1300 660 0 1 {name=l137 lab=vdd}
-T {MC4: mirror output: x rises with the IF common mode} 1340 640 0 0 0.2 0.2 {}
+T {MC4: mirror output} 1340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=Rz w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 850 0 1 {name=l138 lab=x}
 C {lab_pin.sym} 0 910 0 1 {name=l139 lab=z}
-T {Rz: 15.6 kohm: with Cc the zero near 7 MHz cancels the IF nodes' own common-mode pole (about 10 MHz), so the loop crosses at 20 to 45 MHz with the amplifier near -90 deg} 60 860 0 0 0.2 0.2 {}
+T {Rz: 15.6 kohm, zero near 7 MHz against the IF nodes' common-mode pole} 60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 880 0 0 {name=Cc w=30u l=30u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 640 850 0 1 {name=l140 lab=z}
 C {lab_pin.sym} 640 910 0 1 {name=l141 lab=vdd}
-T {Cc: 1.4 pF, the dominant pole on x (about 0.1 MHz with 0.8 Mohm). Bottom plate on vdd, to which MC6 is referred} 700 860 0 0 0.2 0.2 {}
+T {Cc: 1.4 pF, dominant pole on x. The bottom plate is on vdd, the reference of MC6.} 700 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 880 0 0 {name=MC6 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 850 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 1260 880 0 0 {name=l143 lab=x}
 C {lab_pin.sym} 1300 910 0 1 {name=l144 lab=n6}
 C {lab_pin.sym} 1300 880 0 1 {name=l145 lab=vdd}
-T {MC6: second stage, same as MC4: at its 6 uA x sits at o1, so the systematic offset stays within a few mV} 1340 860 0 0 0.2 0.2 {}
+T {MC6: second stage, as MC4 for a low systematic offset} 1340 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MC7 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l146 lab=n6}
 C {lab_pin.sym} -20 1100 0 0 {name=l147 lab=n6}
 C {lab_pin.sym} 20 1130 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l149 lab=vss}
-T {MC7: output mirror diode; small, so n6 stays above 0.5 GHz} 60 1080 0 0 0.2 0.2 {}
+T {MC7: output mirror diode, small to keep n6 above 0.5 GHz} 60 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=MC8 w=3u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1070 0 1 {name=l150 lab=vcmfb}
 C {lab_pin.sym} 620 1100 0 0 {name=l151 lab=n6}
 C {lab_pin.sym} 660 1130 0 1 {name=l152 lab=vss}
 C {lab_pin.sym} 660 1100 0 1 {name=l153 lab=vss}
-T {MC8: output, 3 x MC7, about 18 uA into the steered loads' diode MSD in ifload: the control crosses as a current} 700 1080 0 0 0.2 0.2 {}
+T {MC8: output, 3 x MC7, a current into MSD} 700 1080 0 0 0.2 0.2 {}

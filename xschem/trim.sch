@@ -12,12 +12,7 @@ C {iopin.sym} -400 -220 0 0 {name=io5 lab=trim1}
 C {iopin.sym} -400 -200 0 0 {name=io6 lab=trim0}
 C {iopin.sym} -400 -180 0 0 {name=io7 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=io8 lab=vss}
-T {trim: igm = I_u (12 + code), I_u = 2.5 uA = 10 uA / 4 (50 uA at code 1000).
-B = 12: the whole mixer's gain goes about as igm^0.63 (make sweep), so the largest step,
-12.6 log10(13/12) = 0.44 dB, stays under the 0.45 dB budget (B = 8 gave 0.64 dB at 0000).
-Binary-weighted PMOS mirror from the itrim diode; every unit its own instance;
-a series PMOS switch per leg, the base leg's always on; pin inverters turn a leg on for bit = 1.
-Power: the diode branch and the legs, 120 uA at code 1000.} -400 -560 0 0 0.30 0.30 {}
+T {trim: gm current trim} -400 -560 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MD1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=itrim}
@@ -38,10 +33,9 @@ C {lab_pin.sym} 560 -180 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 520 -150 0 0 {name=l14 lab=itrim}
 C {lab_pin.sym} 560 -120 0 1 {name=l15 lab=itrim}
 C {lab_pin.sym} 560 -150 0 1 {name=l16 lab=vdd}
-T {MD1..4: input diode, 10 uA in four 2.5 uA devices, W=8u L=2u:
-each finger equal to a unit (W=8u L=2u), so I_u = 10 uA / 4 with the same
-finger, L and current density: the ratio holds over corners. Vsg 0.48 to 0.57 V, so itrim
-sits at vdd - Vsg (0.51 V at ss cold): the bias block's sink must work there.} 720 -210 0 0 0.25 0.25 {}
+T {MD1..4: input diode, four devices of one leg unit each, so the
+ratio holds over corners. The bias block's sink must work with
+itrim at vdd - Vsg.} 720 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MUb_1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 150 0 0 {name=l18 lab=itrim}
@@ -107,19 +101,12 @@ C {lab_pin.sym} 1520 210 0 1 {name=l49 lab=nb}
 C {lab_pin.sym} 1480 240 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1520 270 0 1 {name=l51 lab=igm}
 C {lab_pin.sym} 1520 240 0 1 {name=l52 lab=vdd}
-T {MUb_1..12: base leg (12 units, always on), one instance a unit (own mismatch draw).
-Unit W=8u L=2u at I_u = 5 uA (the current density of the 9u / 5.625 uA first cut):
-- L=2u for r_o: a leg holds within 2.1% from node 0.45 V to vdd-0.3 V at 1.08 V
-  (L=1u lost 3 to 4%);
-- W=8u, one finger inside the model's 10u range: Vsg 0.51 V (tt) to 0.57 V (ss cold),
-  still saturated at |Vds| = 0.28 V;
-- WL = 16 um2: sigma(I_u)/I_u about 0.57% unit to unit, scaled by sqrt(WL) from 0.54%
-  drawn at W=9u (kit mismatch, A_VT 2.2 mV um, 100 seeded draws).} -900 90 0 0 0.20 0.20 {}
-T {MSb: dummy switch, gate at vss, always on: the base leg sees the same drop as a coded leg} 1560 210 0 0 0.20 0.20 {}
-T {Switch size W=2u L=0.13u per unit (m = the leg's units):
-10 to 18 mV drop with the node at vdd-0.3 V, where headroom is short;
-up to 0.21 V with the node at 0.45 V (Vsg is then about the node voltage),
-where the unit still keeps |Vds| >= 0.42 V. Not matched devices, so m is fine.} 1560 270 0 0 0.20 0.20 {}
+T {MUb_1..12: base leg, always on, one instance a unit for its own mismatch draw.
+L=2u for r_o, W=8u as one finger within the model's range, 16 um2 for matching.} -900 90 0 0 0.20 0.20 {}
+T {MSb: always-on dummy switch, the drop of a coded leg} 1560 210 0 0 0.20 0.20 {}
+T {Switches: W=2u L=0.13u a unit for a small drop where headroom is short.
+m is the leg's unit count, so that every leg sees the same drop.
+Unlike the units they need no matching, so m= is used here.} 1560 270 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MU0_1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l54 lab=itrim}
@@ -130,8 +117,8 @@ C {lab_pin.sym} 1520 460 0 1 {name=l57 lab=n0}
 C {lab_pin.sym} 1480 490 0 0 {name=l58 lab=s0b}
 C {lab_pin.sym} 1520 520 0 1 {name=l59 lab=igm}
 C {lab_pin.sym} 1520 490 0 1 {name=l60 lab=vdd}
-T {MU0_1: bit 0 (1 unit), units as MUb (W=8u L=2u)} 0 340 0 0 0.20 0.20 {}
-T {MS0: switch, m=1 x W=2u L=0.13u (m as the leg's units, so every leg sees the same drop); on for trim0 = 1} 1560 460 0 0 0.20 0.20 {}
+T {MU0_1: bit 0, one unit} 0 340 0 0 0.20 0.20 {}
+T {MS0: bit 0 switch} 1560 460 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 650 0 0 {name=MU1_1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 620 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} -20 650 0 0 {name=l62 lab=itrim}
@@ -147,8 +134,8 @@ C {lab_pin.sym} 1520 710 0 1 {name=l69 lab=n1}
 C {lab_pin.sym} 1480 740 0 0 {name=l70 lab=s1b}
 C {lab_pin.sym} 1520 770 0 1 {name=l71 lab=igm}
 C {lab_pin.sym} 1520 740 0 1 {name=l72 lab=vdd}
-T {MU1_1..2: bit 1 (2 units), units as MUb (W=8u L=2u)} 0 590 0 0 0.20 0.20 {}
-T {MS1: switch, m=2 x W=2u L=0.13u (m as the leg's units, so every leg sees the same drop); on for trim1 = 1} 1560 710 0 0 0.20 0.20 {}
+T {MU1_1..2: bit 1, two units} 0 590 0 0 0.20 0.20 {}
+T {MS1: bit 1 switch} 1560 710 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MU2_1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=itrim}
@@ -174,8 +161,8 @@ C {lab_pin.sym} 1520 960 0 1 {name=l89 lab=n2}
 C {lab_pin.sym} 1480 990 0 0 {name=l90 lab=s2b}
 C {lab_pin.sym} 1520 1020 0 1 {name=l91 lab=igm}
 C {lab_pin.sym} 1520 990 0 1 {name=l92 lab=vdd}
-T {MU2_1..4: bit 2 (4 units), units as MUb (W=8u L=2u)} 0 840 0 0 0.20 0.20 {}
-T {MS2: switch, m=4 x W=2u L=0.13u (m as the leg's units, so every leg sees the same drop); on for trim2 = 1} 1560 960 0 0 0.20 0.20 {}
+T {MU2_1..4: bit 2, four units} 0 840 0 0 0.20 0.20 {}
+T {MS2: bit 2 switch} 1560 960 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1150 0 0 {name=MU3_1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 1150 0 0 {name=l94 lab=itrim}
@@ -221,8 +208,8 @@ C {lab_pin.sym} 1520 1210 0 1 {name=l125 lab=n3}
 C {lab_pin.sym} 1480 1240 0 0 {name=l126 lab=s3b}
 C {lab_pin.sym} 1520 1270 0 1 {name=l127 lab=igm}
 C {lab_pin.sym} 1520 1240 0 1 {name=l128 lab=vdd}
-T {MU3_1..8: bit 3 (8 units), units as MUb (W=8u L=2u)} 0 1090 0 0 0.20 0.20 {}
-T {MS3: switch, m=8 x W=2u L=0.13u (m as the leg's units, so every leg sees the same drop); on for trim3 = 1} 1560 1210 0 0 0.20 0.20 {}
+T {MU3_1..8: bit 3, eight units} 0 1090 0 0 0.20 0.20 {}
+T {MS3: bit 3 switch} 1560 1210 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l130 lab=trim3}
@@ -233,8 +220,8 @@ C {lab_pin.sym} 20 1590 0 1 {name=l133 lab=s3b}
 C {lab_pin.sym} -20 1620 0 0 {name=l134 lab=trim3}
 C {lab_pin.sym} 20 1650 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 20 1620 0 1 {name=l136 lab=vss}
-T {MPI3/MNI3: inverter W=1u/0.5u L=0.13u:
-static, drives one switch gate only} -40 1670 0 0 0.18 0.18 {}
+T {MPI3/MNI3: trim3 inverter,
+small for one static gate} -40 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1500 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1470 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 340 1500 0 0 {name=l138 lab=trim2}
@@ -245,8 +232,7 @@ C {lab_pin.sym} 380 1590 0 1 {name=l141 lab=s2b}
 C {lab_pin.sym} 340 1620 0 0 {name=l142 lab=trim2}
 C {lab_pin.sym} 380 1650 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 380 1620 0 1 {name=l144 lab=vss}
-T {MPI2/MNI2: inverter W=1u/0.5u L=0.13u:
-static, drives one switch gate only} 320 1670 0 0 0.18 0.18 {}
+T {MPI2/MNI2: trim2 inverter} 320 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1470 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 700 1500 0 0 {name=l146 lab=trim1}
@@ -257,8 +243,7 @@ C {lab_pin.sym} 740 1590 0 1 {name=l149 lab=s1b}
 C {lab_pin.sym} 700 1620 0 0 {name=l150 lab=trim1}
 C {lab_pin.sym} 740 1650 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 740 1620 0 1 {name=l152 lab=vss}
-T {MPI1/MNI1: inverter W=1u/0.5u L=0.13u:
-static, drives one switch gate only} 680 1670 0 0 0.18 0.18 {}
+T {MPI1/MNI1: trim1 inverter} 680 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1500 0 0 {name=MPI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1470 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1060 1500 0 0 {name=l154 lab=trim0}
@@ -269,5 +254,4 @@ C {lab_pin.sym} 1100 1590 0 1 {name=l157 lab=s0b}
 C {lab_pin.sym} 1060 1620 0 0 {name=l158 lab=trim0}
 C {lab_pin.sym} 1100 1650 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1100 1620 0 1 {name=l160 lab=vss}
-T {MPI0/MNI0: inverter W=1u/0.5u L=0.13u:
-static, drives one switch gate only} 1040 1670 0 0 0.18 0.18 {}
+T {MPI0/MNI0: trim0 inverter} 1040 1670 0 0 0.18 0.18 {}

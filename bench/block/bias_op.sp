@@ -1,25 +1,13 @@
-bias_op: bias cell loaded by its next stages' diodes: currents per corner, over node range and supply, at -40/27/85 C
-* Run: bash bench/block/run.sh bias_op CORNER (the runner adds models, .temp, .param vdd and the netlists).
-* Loads as the next stages present them, each through a 0 V source that is the ammeter:
-*   itrim, il: PMOS diode W=10u L=1u from vdd (trim block's and IF load's diodes, near vdd - 0.55 V)
-*   iq, icm:   NMOS diode W=10u L=1u to vss (quad bias input, CMFB tail diode)
-* In part 2 the ammeters also shift the pins: V(pin) = V(diode) + offset.
-* Every figure comes from a transient (1 us supply ramp, hold, average over 35-40 us), so the start-up is
-* exercised each time and a dead core cannot hide behind an operating point.
-* Part 1: the corner as given (its .temp and vdd).
-* Part 2: compliance at the corner's temperature: supply 1.08 and 1.32 V, each pin at the low and the high
-*   end of its node range; span = (max - min) / part-1 value over the five points, in percent.
-* Part 3: the same deck at -40, 27 and 85 C in this one run ('option temp' after 'reset' in a loop);
-*   names end in _at_m40, _at_27, _at_85.
-* idd_ua is the supply current with the output branches included (one supply feeds the cell and the
-* diodes); idd_cell_ua is what enters the cell's vdd pin (itrim and il come from the loads' side).
-* The start-up current is read from the rppd in its source: isu = v(xdut.nsu)/8.9 kohm (RSU >= 8.9 kohm at
-* every corner), an upper bound.
+ulu-fold bias_op bench
 .param dvs=0 otr=0 oq=0 ocm=0
+* Every figure comes from a transient with a 1 us supply ramp, so that a dead core cannot hide
+* behind an operating point.
 vsup vdd 0 pwl(0 0 1u {vdd+dvs})
 vss vss 0 0
+* the cell's own supply, without the loads' branches
 vacell vdd vddc 0
 xdut itrim iq icm il vddc vss bias
+* next stages' diodes through 0 V ammeters, whose offsets shift the pins in part 2
 vatr itrim dtr {otr}
 xdtr dtr dtr vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
 vail il dil {otr}
@@ -33,7 +21,7 @@ xdicm dicm dicm vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1
 .control
 set num_threads=1
 set bad = 0
-* ---------------- part 1: the corner as given
+* part 1: the corner as given
 tran 20n 40u
 let vnom = -999
 let a1 = -999
@@ -63,6 +51,7 @@ else
   let il_iq = il_ua/iq_ua
   let idd_ua = -1e6*a5
   let idd_cell_ua = 1e6*a6
+  * start-up current bound, v(nsu) over the lowest RSU
   let isu_ua = 1e6*a7/8.9e3
   echo "iref_ua = $&iref_ua"
   echo "iq_ua = $&iq_ua"
@@ -82,9 +71,8 @@ let dhi = 1.32 - vnom
 set dlo = "$&dlo"
 set dhi = "$&dhi"
 destroy all
-* ---------------- part 2: compliance (points 1..4: 1.08 V low, 1.08 V high, 1.32 V low, 1.32 V high)
-* itrim, il pins 0.1 V below / above their diode (about vdd - 0.67 / vdd - 0.47 V);
-* iq pin 0.15 / 0.42 V above its diode (about 0.5 / 0.77 V); icm pin 0.17 / 0.32 V above (about 0.45 / 0.6 V).
+* part 2: compliance, points 1 to 4 at 1.08 V low and high, then 1.32 V low and high
+* (itrim, il 0.1 V below and above their diode, iq 0.15 and 0.42 V above it, icm 0.17 and 0.32 V)
 foreach pt 1 2 3 4
   if $pt < 3
     alterparam dvs = $dlo
@@ -154,7 +142,7 @@ if $bad = 0
   echo "icm_span_pct = $&icm_span_pct"
   echo "il_span_pct = $&il_span_pct"
 end
-* ---------------- part 3: -40, 27 and 85 C at the corner's process and supply
+* part 3: -40, 27 and 85 C at the corner's process and supply
 foreach t -40 27 85
   if $t < 0
     set tn = m40

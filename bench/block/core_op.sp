@@ -1,5 +1,4 @@
-ulu-fold operating point of the core inside the whole macro: currents and margins of every sink, pair device, switch and load
-* Design review DR5: prints Vds and Vdsat of each, code 1000, LO pins at zero through 25 ohm (balanced quad).
+ulu-fold core_op bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .option method=gear reltol=1e-4
@@ -26,7 +25,7 @@ foreach n ifp ifn xdut.vcmfb xdut.xm.igm xdut.xm.iq xdut.xm.il xdut.xm.icm xdut.
   let vv = v($n)
   echo "v_$n = $&vv"
 end
-* Each device: its drain current, Vds and the model's Vdsat (for a PMOS the model gives magnitudes).
+* drain current, Vds and Vdsat of each device (magnitudes for a PMOS)
 foreach d xcore.xgm.xm1.nsg13_lv_nmos xcore.xgm.xm3.nsg13_lv_nmos xcore.xgm.xmp1.nsg13_lv_pmos xcore.xquad.xm5.nsg13_lv_nmos xcore.xquad.xm9.nsg13_lv_nmos xcore.xquad.xmqd.nsg13_lv_nmos xcore.xquad.xmqca.nsg13_lv_nmos xcore.xifl.xmf1.nsg13_lv_pmos xcore.xifl.xms1.nsg13_lv_pmos
   let id = @n.xdut.xm.{$d}[ids]*1e6
   let vds = @n.xdut.xm.{$d}[vds]

@@ -1,12 +1,4 @@
-ulu-fold RF current split at 5.8 GHz: gm plus quad, one LO phase held (design review DR1)
-* The blocks of ulu_fold_open instantiated here with 0 V probes in the dp, dn nets (between gm and Cc)
-* and in the IF nets (between the quad's switch drains and the loads), code 1000, RF a 50 ohm
-* differential port, LO pins at zero, gp, gn held at the quad's gate bias +-0.3 V (phase A: the whole
-* RF current of each source node goes to one IF side). Two AC runs at 5.8 GHz:
-*  1. dp, dn held at AC ground by 1 uF: the pair's short-circuit output current i_sc;
-*  2. as built: the current into the quad i_cc and the current out of the switches i_sw.
-* It prints the losses 20 log10 of i_cc/i_sc (dp node) and i_sw/i_cc (source node) and their sum,
-* against the 1.9 dB split of the gain chain's budget.
+ulu-fold gm_split bench
 .include $ROOT/spice/core.spice
 .option method=gear reltol=1e-4
 xgm   rfp rfn gdp gdn igm vdd vss gm
@@ -15,6 +7,7 @@ xifl  ifp ifn vcmfb il vdd ifload
 xcmfb ifp ifn vcmfb icm vdd vss cmfb
 xbias itrim iq icm il vdd vss bias
 xtrim itrim igm trim3 trim2 trim1 trim0 vdd vss trim
+* 0 V probes between gm and Cc, and between the switches and the IF loads
 vsp gdp dp 0
 vsn gdn dn 0
 vip qifp ifp 0
@@ -51,13 +44,14 @@ alter rgp = 25
 alter rgn = 25
 let vga = vg + 0.3
 let vgb = vg - 0.3
+* phase A, so that each source node's RF current goes to one IF side
 alter vgp dc = vga
 alter vgn dc = vgb
-* run 1: dp, dn at AC ground
+* run 1: dp, dn at AC ground, the pair's short-circuit current
 ac lin 1 5.8g 5.8g
 let isc = abs(i(vsp) - i(vsn))/2
 set isc = "$&isc"
-* run 2: as built
+* run 2: as built, the current into the quad and out of the switches
 alter csp c = 1e-18
 alter csn c = 1e-18
 ac lin 1 5.8g 5.8g
@@ -71,6 +65,7 @@ let iscu = isc*1e6
 let iccu = icc*1e6
 let iswu = isw*1e6
 echo "i_sc_ua = $&iscu  i_cc_ua = $&iccu  i_sw_ua = $&iswu (per 1 V differential EMF)"
+* losses at the dp node and the source node, against the 1.9 dB budget of the split
 echo "split_dp_db = $&ldp"
 echo "split_cs_db = $&lcs"
 echo "split_db = $&lall"

@@ -1,5 +1,4 @@
-ulu-fold operating point of the core balanced and with an LO phase held (phase A): margins of every sink, switch and load
-* Design review DR3 and DR5: gp, gn driven through 25 ohm at the quad's gate bias +-0.3 V, as the cmfb bench does.
+ulu-fold held_op bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .option method=gear reltol=1e-4
@@ -54,7 +53,7 @@ foreach n gp gn xdut.xcore.xquad.csn ifp ifn vc xdut.igm xdut.iq xdut.il xdut.ic
   let vv = v($n)
   echo "v_$n = $&vv"
 end
-* Each device: its drain current, Vds and the model's Vdsat (for a PMOS the model gives magnitudes).
+* drain current, Vds and Vdsat of each device (magnitudes for a PMOS)
 foreach d xcore.xgm.xm1.nsg13_lv_nmos xcore.xgm.xm3.nsg13_lv_nmos xcore.xgm.xmp1.nsg13_lv_pmos xcore.xquad.xm5.nsg13_lv_nmos xcore.xquad.xm9.nsg13_lv_nmos xcore.xquad.xmqd.nsg13_lv_nmos xcore.xquad.xmqca.nsg13_lv_nmos xcore.xifl.xmf1.nsg13_lv_pmos xcore.xifl.xms1.nsg13_lv_pmos xcmfb.xmc1.nsg13_lv_nmos xcmfb.xmc2.nsg13_lv_nmos xcmfb.xmc5.nsg13_lv_nmos xcmfb.xmc4.nsg13_lv_pmos
   let id = @n.xdut.{$d}[ids]*1e6
   let vds = @n.xdut.{$d}[vds]

@@ -1,7 +1,4 @@
-ulu-fold IF load margin: least |Vds| - |Vdsat| of the fixed and steered IF loads over the -20 dBm IF peaks
-* The whole macro as in the mixer bench (code 1000, LO 0 dBm), with the RF tone at -20 dBm. Device probes,
-* so it runs on the schematic only. Margins are read sample by sample over the window 15 to 25 ns, so the
-* LO ripple on the IF nodes counts as well as the IF swing.
+ulu-fold if_margin bench
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ulu_fold.spice
 .param prf_dbm=-20
@@ -26,6 +23,7 @@ rl2 sl2 lon 25
 rif ifp ifn 2k
 cifp ifp vss 0.5p
 cifn ifn vss 0.5p
+* device probes, so this bench runs on the schematic only
 .save v(ifp) v(ifn) v(vdd)
 + @n.xdut.xm.xcore.xifl.xmf1.nsg13_lv_pmos[vdss] @n.xdut.xm.xcore.xifl.xmf2.nsg13_lv_pmos[vdss]
 + @n.xdut.xm.xcore.xifl.xms1.nsg13_lv_pmos[vdss] @n.xdut.xm.xcore.xifl.xms2.nsg13_lv_pmos[vdss]
@@ -55,7 +53,7 @@ let pk = vecmax(abs(dif))/2*1000
 echo "if_cm_min_v = $&cmlo"
 echo "if_peak_mv_side = $&pk"
 
-* each load over the window
+* each load sample by sample over the window, so that the LO ripple counts with the IF swing
 set least = 1000
 foreach side p n
   let vsd = v(vdd) - v(if$side)

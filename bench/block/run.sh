@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# Runs one bench of bench/block/ (or a deck of bench/) outside sign-off, while designing a block:
-#   bash bench/block/run.sh BENCH CORNER
-# The run folder build/block/BENCH/CORNER gets the kit's OSDI lines in .spiceinit and a deck made of
-# the bench's title line, the corner's model and condition lines (the same corners as
-# signoff/ulu_fold.limits.toml, and the crossings of `make crossings`), every netlist in build/xschem, then the rest of the bench with $ROOT
-# replaced by the project's root (as the sign-off command does), so that decks include spice/ themselves.
+# Runs one bench outside sign-off: bash bench/block/run.sh BENCH [CORNER]
 set -euo pipefail
 bench=${1:?bench name}; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -12,6 +7,8 @@ deck=$root/bench/block/$bench.sp
 [ -f "$deck" ] || deck=$root/bench/$bench.sp
 [ -f "$deck" ] || { echo "no bench $bench in bench/block/ or bench/" >&2; exit 2; }
 models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice
+
+# the corners of signoff/ulu_fold.limits.toml, then the crossings of make crossings
 case $corner in
   tt)      mos=tt; rc=typ; vdd=1.2;  temp=27 ;;
   ss_hot)  mos=ss; rc=wcs; vdd=1.08; temp=85 ;;
@@ -23,9 +20,12 @@ case $corner in
   ff_passive_wcs) mos=ff; rc=wcs; vdd=1.32; temp=27 ;;
   *) echo "unknown corner $corner (tt ss_hot ss_cold ff_cold; crossings slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs)" >&2; exit 2 ;;
 esac
+
 dir=$root/build/block/$bench/$corner
 mkdir -p "$dir"
 for f in "$models"/osdi/*.osdi; do echo "osdi '$f'"; done > "$dir/.spiceinit"
+
+# the bench's title line, the corner, every netlist, then the bench with $ROOT set as sign-off does
 {
   head -n 1 "$deck"
   echo "* corner $corner: mos_$mos res_$rc cap_$rc, $vdd V, $temp C"
@@ -39,6 +39,7 @@ for f in "$models"/osdi/*.osdi; do echo "osdi '$f'"; done > "$dir/.spiceinit"
   done
   tail -n +2 "$deck" | sed "s#\$ROOT#$root#g"
 } > "$dir/run.sp"
+
 cd "$dir"
 ngspice -b run.sp 2>&1 | tee run.log
 ! grep -qiE 'timestep too small|^error|fatal' run.log

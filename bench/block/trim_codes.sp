@@ -1,29 +1,9 @@
-trim_codes: trim block, igm over the 16 codes, steps in dB, output compliance
-* Block bench of xschem/trim.sch. Run: bash bench/block/run.sh trim_codes CORNER
-* (the runner puts the corner's models, .temp, .param vdd and the netlists above this line).
-*
-* Three copies of the cell share the four trim pins; each copy has its own supply (an ammeter)
-* and its own itrim = 20 uA, a bench current source from itrim to vss standing in for the bias
-* block. Their igm goes into:
-*   xa  the briefed stand-in for the transconductor input: two NMOS in series, each
-*       diode-connected, W=4u L=0.13u each. It needs 1.12 to 1.32 V at 45 to 130 uA, above
-*       vdd - 0.3 V and at 1.08 V above the supply: the legs leave saturation and igm collapses
-*       (6 uA at ss_cold). Printed as stack_*, for the record, not as the code table.
-*   xb  one NMOS diode W=4u L=0.13u: node about 0.53 to 0.63 V, inside the 0.45 to 0.75 V
-*       window the transconductor's input is specified to hold. The code table is read here.
-*   xc  a bench voltage source (compliance: code 1111 at 1.08 V, node at 0.45 V and vdd - 0.3 V).
-* Trim pins: bench sources at 0 or vsup through 1 kohm. Every figure is the last point of a
-* transient (not an operating point, which can fall back silently), checked to have reached its
-* end and settled to 1e-4; otherwise the figure is not printed and a `fail_*` line says why.
-* step_db_CODE = 12.6 log10(igm(CODE) / igm(CODE - 1)): the gain step, as the whole mixer's gain
-* goes about as igm^0.63 (the first cut's gain-versus-code sweep at tt gave 6.59 to 11.96 dB over
-* igm of 8 to 23 units; 20 log10 of I^0.63 = 12.6 log10 I). ratio_CODE = igm / I_u, I_u = 5 uA;
-* vnode_CODE the load node. Power: the supply of xb at code 1000 (diode branch plus legs).
+ulu-fold trim_codes bench
 
 .param vsup={vdd} b3=1 b2=0 b1=0 b0=0 vforce=0.45
 .option method=gear reltol=1e-4
 
-* trim pins, shared by the three copies
+* trim pins, shared by three copies of the cell
 vp3 p3 0 {b3*vsup}
 vp2 p2 0 {b2*vsup}
 vp1 p1 0 {b1*vsup}
@@ -33,38 +13,42 @@ rp2 p2 t2 1k
 rp1 p1 t1 1k
 rp0 p0 t0 1k
 
-* xa: into the briefed two-diode stack
+* xa: into a two-diode stack. It sits above the legs' compliance, so its stack_* figures are
+* printed for the record only.
 vsa vdda 0 {vsup}
-ira itra 0 20u
+ira itra 0 10u
 xa itra igma t3 t2 t1 t0 vdda 0 trim
 vama igma sa 0
 xna1 sa sa sam 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xna2 sam sam 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
-* xb: into one NMOS diode (node inside the specified window)
+* xb: into one NMOS diode, node inside the gm input's 0.45 to 0.75 V window. The code table is
+* read here.
 vsb vddb 0 {vsup}
-irb itrb 0 20u
+irb itrb 0 10u
 xb itrb igmb t3 t2 t1 t0 vddb 0 trim
 vamb igmb sb 0
 xnb1 sb sb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
-* xc: into a forced node (compliance)
+* xc: into a forced node for compliance
 vsc vddc 0 {vsup}
-irc itrc 0 20u
+irc itrc 0 10u
 xc itrc igmc t3 t2 t1 t0 vddc 0 trim
 vamc igmc sc 0
 vfc sc 0 {vforce}
 
 .control
 set num_threads=1
-* State between runs lives in control variables: every run's vectors are destroyed before the
+* Figures are the last point of a transient, because an operating point can fall back silently.
+* A run that stops early or has not settled to 1e-4 prints a fail_* line instead.
+* State between runs lives in control variables. Every run's vectors are destroyed before the
 * next one, so a run that makes no plot leaves tend = 0 (in const) and is reported as failed.
 set fails = 0
 set maxstep = 0
 set maxstepa = 0
 set prevok = 0
 
-* ---- the 16 codes at the corner's supply ----
+* the 16 codes at the corner's supply
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c3 = floor($k/8)
   let c2 = floor($k/4) - 2*floor($k/8)
@@ -98,7 +82,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set fails = 1
     else
       let igm_ua = ib*1e6
-      let ratio = ib/5e-6
+      let ratio = ib/2.5e-6
       let vnode = v(sb)[n-1]
       let stack_ua = ia*1e6
       let stack_v = v(sa)[n-1]
@@ -108,6 +92,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       echo "stack_igm_ua_$cs = $&stack_ua"
       echo "stack_vnode_$cs = $&stack_v"
       if $prevok = 1
+        * gain step, the mixer's gain going about as igm^0.63
         let step = 12.6*log10(ib/$ibprev)
         let stepa = 12.6*log10(ia/$iaprev)
         echo "step_db_$cs = $&step"
@@ -120,6 +105,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
           set maxstepa = $&stepa
         end
       end
+      * power of xb at code 1000, diode branch and legs
       if $k = 8
         let pw = -i(vsb)[n-1]*v(vddb)[n-1]*1e6
         echo "power_uw_1000 = $&pw"
@@ -146,7 +132,7 @@ else
   echo "fail_max_step = 1 (a code failed)"
 end
 
-* ---- compliance: code 1111 at 1.08 V, node forced to 0.45 V and vdd - 0.3 V ----
+* compliance: code 1111 at 1.08 V, node forced to 0.45 V and vdd - 0.3 V
 alterparam b3 = 1
 alterparam b2 = 1
 alterparam b1 = 1

@@ -106,12 +106,132 @@ On a fresh machine (Debian, with the IHP SG13G2 kit under `$PDK_ROOT`, default `
     make sim        # netlists the schematics, draws the core, runs the whole mixer at CORNER=tt
     make test       # Tcl tests, the rule script's tests, sign-off on every configuration in signoff/
 
-Other targets: `make trim CORNER=tt SEED=0` (the trim procedure on the schematics: search at 27 C and
-1.2 V, hold at the corner), `make sweep CORNER=tt` (gain at every code), `make crossings`, `make op`,
+Other targets: `make trim CORNER=tt SEED=0` and `make hold CORNER=tt SEED=0` (the trim procedure,
+below), `make sweep CORNER=tt` (gain at every code, schematic), `make crossings`, `make op`,
 `make block B=gm_split CORNER=tt` (a block bench of `bench/block/`), `make lay` (draws
 build/layout/core.gds), `make lvs` (signoff's DRC and LVS of the core), `make pex` (the extracted
 netlist, build/extracted/core.spice), `make rules` and `make layout-png`.
 CI is `.ci/run`: it installs what is missing, runs `make test` and prints each bench's run time.
+
+## Trim procedure
+
+The transconductor current is set in production by the 4-bit code on trim3..trim0. The procedure
+is `trim/trim.tcl`, and the same script is signoff's command bench `trim`, so the sign-off rows and a
+production run find the code the same way. Outside signoff it writes the deck header for the corner
+itself, as signoff does, and it simulates the core extracted from the layout
+(build/extracted/core.spice) with cmfb, bias and trim from their schematics (build/xschem).
+
+To trim one part, give the process corner and the mismatch seed:
+
+    make trim CORNER=ss SEED=7
+
+CORNER is a process at 27 C and 1.2 V (tt, ss, ff) or a sign-off corner (tt, ss_hot, ss_cold,
+ff_cold). SEED 0 is the nominal device. A larger seed selects the kit's mismatch MOS sections and
+`.option seed`, and the same mismatch sample holds for every run of the call. Each ngspice run has
+its own folder under build/trim/ss_seed7/ with its deck, log and raw file.
+
+The search runs at 27 C and 1.2 V with RF at -30 dBm. From 0000 it tries each bit from trim3 down
+and keeps it while the IF amplitude stays at or below the target, 10 dB over the RF pin amplitude of
+the same run. The code is then the nearer to the target of that result and the next code up, and a
+tie keeps the lower current. This takes five runs at most. The code is then held at the corner's
+supply and temperature with one run at -30 dBm and one at -20 dBm. At 27 C and 1.2 V the search's own
+run of the code is the -30 dBm hold, so a call takes at most seven runs of about 45 s each. Every
+amplitude is one DFT bin of the differential pin voltage over the window 15 to 25 ns, which holds
+whole periods of RF, LO and IF.
+
+The call for the example above printed:
+
+    code = 10
+    range_end = 0
+    gain_before_db = 9.546
+    gain_trimmed_db = 10.064
+    gain_db = 10.064
+    gain_20_db = 9.872
+    gain_change_db = -0.192
+    power_mw = 4.224
+    search_temp_c = 27.00
+    search_vdd_v = 1.2000
+    hold_temp_c = 27.00
+    hold_vdd_v = 1.2000
+    runs = 5
+    # core extracted
+    # code 1010 (searched 1000 1100 1010 1001)
+
+| figure | meaning |
+|---|---|
+| code | the code found, 0 to 15 (10 is 1010) |
+| range_end | 0 inside the range, 1 clamped at 1111 with the gain still short of the target, -1 clamped at 0000 with the gain still over it |
+| gain_before_db | gain at the default code 1000, 27 C and 1.2 V |
+| gain_trimmed_db | gain at the code, 27 C and 1.2 V (row gain_trimmed) |
+| gain_db | gain at the code at the corner's supply and temperature, -30 dBm (row gain_after_trim) |
+| gain_20_db | the same at -20 dBm |
+| gain_change_db | gain_20_db less gain_db (row compression) |
+| power_mw | supply power at the corner's supply and temperature, -30 dBm |
+| search_temp_c, search_vdd_v | temperature and supply read back from the search's run of the code |
+| hold_temp_c, hold_vdd_v | the same for the -30 dBm hold |
+| runs | ngspice runs of the call |
+
+The line `# core extracted` says that the netlist holds Magic's extraction of the core (`schematic`
+otherwise), and the last line gives the code in bits with the codes measured, in order.
+
+To see how well one code holds over the whole supply and temperature range, run
+
+    make hold CORNER=ss SEED=7
+
+It runs the same search, then holds the code at every combination of 1.08, 1.2 and 1.32 V with
+-40, 27 and 85 C at -30 dBm (eight runs beyond the search, 13 at most, in build/trim/ss_seed7_hold/).
+It writes doc/trim_hold_ss.md, which gives the gain and supply power of every cell, marks in the cell
+any gain outside the limit of gain_after_trim, and names the worst cell. `make sweep CORNER=tt` gives
+the gain at each of the 16 codes at 27 C and 1.2 V on the schematic (`-view schematic`) for the design
+review; it is not a production step.
+
+When anything is wrong the procedure prints no figure. It writes one line starting with `trim:` on
+stderr and exits with status 1, and make stops there. The usual refusals are:
+
+| message | cause |
+|---|---|
+| no extracted core .../build/extracted/core.spice: run make pex | the core has not been extracted |
+| ... does not begin with '* core, extracted by Magic': run make pex | the file is not Magic's extraction |
+| no schematic netlist ...: run make netlist | cmfb, bias or trim has no netlist |
+| the header holds 2 .temp lines, not exactly one | ngspice would keep only the last of them |
+| run03_search_code10: simulated at 50 C, the deck asked for 27 C | the deck overrides the temperature |
+| run05_hold30_code10: the supply reads 1.2000 V, the deck asked for 1.08 V | the supply ignores vdd |
+| run01_search_code08: refused: the log ... says 'Timestep too small ...' | ngspice failed (see run.log) |
+| run01_search_code08: refused: the run ends at 20 ns, before the window end 25 ns | the transient stopped early |
+| run01_search_code08: refused: step of 20 ps ... over the bound 5.747 ps | a step over 1/30 of the RF period |
+| run budget of 7 ngspice runs spent | more runs than the mode allows |
+
+Note that make builds build/extracted/core.spice only when it is missing, because `make lay` redraws
+the layout on every call and make cannot tell a stale extraction. Run `make pex` after any change of
+the layout or of the core's schematics. Under signoff the header, netlist, folder and hold conditions
+come from its SIGNOFF_* environment, and `-seed`, `-view` and `-hold` are refused there.
+`tclsh trim/trim.tcl -help` prints every option and the procedures of the Tcl library.
+
+## Real-number model
+
+`model/ulu_fold.sv` maps the trim code, the RF level and the supply to the IF amplitude. The trim
+code sets the transconductor current igm = I_u (12 + code), and the small-signal gain follows igm to
+the power p. The supply moves the gain by a slope in dB per volt, and a third-order term compresses
+it, so an RF pin amplitude A gives an IF amplitude g0 (A - c3 A^3), held at the cubic's peak beyond
+it. Its six parameters (g_ref_db, p, s_vdd, v_ref, c3, k_in) are read from a file of
+`name = number` lines. `model/ulu_fold_tb.sv` checks it against a hand-computed parameter set
+(tests/cases/model_known.txt) and fails on any mismatch or unknown output, and `model/points.sv`
+prints the gain at listed points. Icarus runs both (`iverilog -g2012`); tests/model.test runs the
+testbench in `make test`.
+
+The parameters come from transistor runs at the corner. `bench/model.tcl`, signoff's command bench
+`model`, fits the gain at codes 0001 and 0111 at -30 dBm, the gain of 0111 at -20 dBm, and the gain
+of 0111 at a supply 60 mV towards 1.2 V. It then runs the production search at 27 C and 1.2 V for
+the trimmed code, and compares the model with the transistors at codes 0000, 1000, 1111 and the
+trimmed code at the corner's supply, -30 dBm. The fit codes use only the three small trim legs, so
+every compared code but 0000 depends on the MSB leg that the fit never saw. The bench prints
+gain_err_db, the worst |model - transistors|, and a line naming the compared core, which is the
+extracted one. Two runs go side by side, each in its own folder under build/model/CORNER (or
+signoff's run folder), and a call takes at most 13 ngspice runs.
+
+    make model-check CORNER=ff      # the same comparison at one corner (tt, ss, ff or a sign-off corner)
+    make -j4 model-records          # doc/model_records.md at the four sign-off corners, model figures
+    make plots                      # doc/plots/*.png for the datasheet (needs gnuplot)
 
 ## Tools the project needs
 
@@ -119,4 +239,6 @@ CI is `.ci/run`: it installs what is missing, runs `make test` and prints each b
   signoff/core.toml and signoff/schematic.toml. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 - ngspice (with the kit's OSDI PSP models), xschem, Magic, netgen, KLayout (and a Python with the
-  klayout module, `$PYTHON_EXE`), tclsh (Tcl 8.6), make, python3 (for CI's timing print only).
+  klayout module, `$PYTHON_EXE`), Icarus Verilog (iverilog, vvp), tclsh (Tcl 8.6), make, python3
+  (for CI's timing print only).
+- gnuplot (Debian's gnuplot-nox) for `make plots` only, outside CI.
