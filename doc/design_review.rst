@@ -34,7 +34,7 @@ and a *low* one affects a record or a budget only.
      - high
      - Gm raised and node budgets set. The RF split is still over budget (R1).
      - Sign-off ``mix_typical`` 9.96 dB extracted at tt (at least 8). Core sign-off
-       ``gain_extracted`` 8.36 to 10.01 dB over the corners.
+       ``gain_extracted`` 8.74 to 10.39 dB over the corners.
    * - DR2
      - Trim range leaned the wrong way, and 1111 had no upper neighbour
      - high
@@ -82,6 +82,14 @@ and a *low* one affects a record or a budget only.
      - One extracted whole-mixer transient takes 44 s alone (budget 60 s) and 47 to 65 s with
        eight runs in parallel in the sign-off run. The whole sign-off run takes 12.8 minutes
        (``.ci/run`` prints each bench's time).
+   * - Below the cut
+     - A model compared at one code would pass with a wrong trim weight
+     - medium
+     - The model is fitted at 0001 and 0111, which use only the three small legs, and compared at
+       0000, 1000, 1111 and the trimmed code. The bench prints the worst error.
+     - ``make model-check`` gives gain_err_db 0.03 (tt), 0.37 (ss_hot, at 1111), 0.07 (ss_cold)
+       and 0.08 dB (ff_cold). With the MSB leg at half its units (the fault
+       ``trim_msb_half_units``) it gives 1.21 dB at ff_cold, at code 1000.
    * - Case 1
      - IF loads and quad sinks on different temperature laws
      - high

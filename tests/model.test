@@ -2,7 +2,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::root bench model.tcl]
 
-testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
 
 set known [file join $::cases model_known.txt]
 set template [file join $::cases standin_mixer.sp]
@@ -50,22 +49,22 @@ proc close_to {a b tol} {
 
 # 1. Testbench and loader
 
-test model-1.1 {the testbench passes on the known-answer parameters} -constraints icarus -body {
+test model-1.1 {the testbench passes on the known-answer parameters} -body {
     lassign [run_testbench $::known] rc out
     list $rc [regexp {model testbench: 23 checks passed} $out]
 } -result {0 1}
 
-test model-1.2 {the testbench fails when the gain law is off (p 0.6 read as 0.5)} -constraints icarus -body {
+test model-1.2 {the testbench fails when the gain law is off (p 0.6 read as 0.5)} -body {
     lassign [run_testbench [params_variant p05 {{p = 0.6} {p = 0.5}}]] rc out
     list $rc [regexp {gain 1111 -30 dBm: 10\.\d+, expected 11\.2123} $out]
 } -result {1 1}
 
-test model-1.3 {the testbench fails when the compression is off (c3 doubled)} -constraints icarus -body {
+test model-1.3 {the testbench fails when the compression is off (c3 doubled)} -body {
     lassign [run_testbench [params_variant c3x2 {{c3 = 6.25} {c3 = 12.5}}]] rc out
     list $rc [regexp {expected} $out]
 } -result {1 1}
 
-test model-1.4 {a garbled line, a missing and an unknown parameter are fatal} -constraints icarus -body {
+test model-1.4 {a garbled line, a missing and an unknown parameter are fatal} -body {
     set out {}
     foreach {name map} {
         garbled {{k_in = 0.8} {k_in 0.8}}
@@ -81,13 +80,13 @@ q = 1}}
     set out
 } -match regexp -result {{the model run failed: FATAL.*unparsed line.*k_in 0\.8.*} {the model run failed: FATAL.*lacks parameters.*} {the model run failed: FATAL.*unknown parameter q.*}}
 
-test model-1.5 {the model at listed points gives the known answers} -constraints icarus -body {
+test model-1.5 {the model at listed points gives the known answers} -body {
     set dir [file join $::scratch points]
     file mkdir $dir
     lmap g [modelbench::model_gains $dir $::known {15 -30 1.2 0 -30 1.32}] {format %.3f $g}
 } -result {11.212 7.226}
 
-test model-1.6 {a point outside the codes gives no gain} -constraints icarus -body {
+test model-1.6 {a point outside the codes gives no gain} -body {
     set dir [file join $::scratch badpoint]
     file mkdir $dir
     refusal_of {modelbench::model_gains $dir $::known {16 -30 1.2}}
@@ -146,7 +145,7 @@ test model-3.2 {no error, an odd list or a value that is not a number is refused
 
 # 4. Whole bench on the stand-in mixer of the trim tests
 
-test model-4.1 {the bench on the stand-in: figures printed, the law's error small} -constraints {ngspice icarus} -body {
+test model-4.1 {the bench on the stand-in: figures printed, the law's error small} -constraints ngspice -body {
     set dir [file join $::scratch bench_tt]
     lassign [run_tool bench/model.tcl [standin_env tt $dir] -template $::template] rc out err
     set f [figures $out]
@@ -154,7 +153,7 @@ test model-4.1 {the bench on the stand-in: figures printed, the law's error smal
         [dict get $f trim_code] [regexp {# compared: model against the schematic core} $out]
 } -result {0 {} 1 1 5 1}
 
-test model-4.2 {the stand-in with its MSB leg at half weight moves the error past 1 dB} -constraints {ngspice icarus} -body {
+test model-4.2 {the stand-in with its MSB leg at half weight moves the error past 1 dB} -constraints ngspice -body {
     set cells [file join $::scratch standin_half_msb.spice]
     set text [slurp [file join $::cases standin_cells.spice]]
     set new [string map {{pwr((7.5+code)/12.5, 0.4)} {pwr((7.5+code-4*floor(code/8))/12.5, 0.4)}} $text]
@@ -168,7 +167,7 @@ test model-4.2 {the stand-in with its MSB leg at half weight moves the error pas
     list $rc [expr {[dict get $f gain_err_db] > 1.0}]
 } -result {0 1}
 
-test model-4.3 {a failed run stops the bench with no figure} -constraints {ngspice icarus} -body {
+test model-4.3 {a failed run stops the bench with no figure} -constraints ngspice -body {
     set dir [file join $::scratch bench_fail]
     set e [standin_env tt $dir]
     dict set e SIGNOFF_NETLIST [file join $::scratch no_such_netlist.spice]

@@ -1,5 +1,5 @@
 # ulu-fold datasheet plots: gnuplot -e "data='build/plots'; out='doc/plots'" doc/plots/plots.gp
-set terminal pngcairo size 640,420 font "DejaVu Sans,10"
+set terminal pngcairo size 640,420 font "DejaVu Sans,10" noenhanced
 set grid
 set key bottom right
 corners = "tt ss_hot ss_cold ff_cold"
@@ -36,6 +36,7 @@ set key outside right
 set arrow from 1.06,8 to 1.34,8 nohead dt 2 lc rgb "gray40"
 set arrow from 1.06,12 to 1.34,12 nohead dt 2 lc rgb "gray40"
 processes = "tt ss ff"
+labels = "tt ss,seed7 ff"
 temps = "-40 27 85"
 plot for [p=1:3] for [t=1:3] data."/hold_".word(processes, p).".dat" using 1:(column(t+1)) \
-     with linespoints lw 2 pt 7 lc p dt t title word(processes, p)." ".word(temps, t)." C"
+     with linespoints lw 2 pt 7 lc p dt t title word(labels, p)." ".word(temps, t)." C"

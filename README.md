@@ -77,7 +77,7 @@ without wire loads. Corners: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V, rppd and cm
 | power (after trim) | <= 4.6 mW | extracted | 4.49 | | | |
 | | | schematic | 3.41 | | | |
 | startup (I_REF 20 us after the ramp) | >= 5 uA | extracted | 10.1 | 11.2 | 6.4 | 8.7 |
-| model_gain | <= 1 dB | | not built (pending) | | | |
+| model_gain (model against transistors) | <= 1 dB | extracted | 0.03 | 0.37 | 0.07 | 0.08 |
 | nf_dsb (stretch, estimate from .noise) | <= 14 dB | extracted | 17.68 (missed) | | | |
 | band_flatness (stretch) | <= 2 dB | extracted | 0.55 | | | |
 | gain_before_trim (reported, code 1000) | | extracted | 9.96 | 9.57 | 9.57 | 10.96 |
@@ -93,10 +93,12 @@ of 134.9 mV at tt and 54.6 mV at ss_cold, and an IF-load margin of 29.5 mV at ss
 doc/gain_vs_code_tt.md, doc/gain_vs_code_ss.md and doc/gain_vs_code_ff.md (`make sweep`, schematic
 with the drawn core's node loads).
 
-The sign-off verdict is SIGNOFF OPEN: the one failing row, model_gain, waits for the model and is on
-`signoff/pending`, which also lists the parts not built and the project budgets not met. The design
-review, with the run that shows each finding, is doc/design_review.rst; design failures met on the way
-are in doc/failures.md. The operating points of the mixer and cmfb benches converge only through
+The model_gain figures are from `make model-check CORNER=C`, which runs the sign-off bench model
+outside sign-off (see the model section below). Every locked row is met; `signoff/pending` lists the
+project's own budgets that are not, with their best figures. The design review, with the run that
+shows each finding, is doc/design_review.rst; design failures met on the way are in
+doc/failures.md. The integrator's figures, with minimum, typical and maximum over the corners, are
+in doc/datasheet.md. The operating points of the mixer and cmfb benches converge only through
 ngspice's transient fallback at some corners (signoff notes it); their figures are taken from there.
 
 ## Use

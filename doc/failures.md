@@ -147,3 +147,9 @@ swapped on every such PMOS.
 ## 18. DRC M3.b notch between two via pads on one track (layout)
 Tracks were 0.3 um wide between 0.38 um via pads, and two pads 0.04 um apart left a notch. Metal3
 tracks are now drawn as wide as a via pad.
+
+## 19. Trim-code bench at twice the block's current (trim_codes block bench)
+The bench still fed 20 uA into each copy of the trim block and divided by 5 uA for the unit count
+after I_u had been halved to 2.5 uA (itrim 10 uA), so its code table ran at twice
+the real current density. It now feeds the 10 uA of the bias block, and `make block B=trim_codes
+CORNER=tt` reads 12.12 units at code 0000 and 20.18 at 1000.
