@@ -16,6 +16,7 @@ namespace eval modelbench {
     variable budget 13
     variable workers 2
     variable cache {}
+    variable spare {}
 }
 
 proc modelbench::Fail {msg} {
@@ -199,6 +200,25 @@ proc modelbench::measure {ctx tag prf temp vdd code} {
     return [lindex [measure_all $ctx [list [list $tag $prf $temp $vdd $code]]] 0]
 }
 
+# A search trial, with one spare run of the corner beside it
+proc modelbench::search_measure {ctx prf temp vdd code} {
+    variable cache
+    variable spare
+    set batch [list [list search $prf $temp $vdd $code]]
+    set keys [list [Key $prf $temp $vdd $code]]
+    while {[llength $spare] > 0} {
+        set next [lindex $spare 0]
+        set spare [lrange $spare 1 end]
+        lassign $next tag p t v c
+        set key [Key $p $t $v $c]
+        if {![dict exists $cache $key] && $key ni $keys} {
+            lappend batch $next
+            break
+        }
+    }
+    return [lindex [measure_all $ctx $batch] 0]
+}
+
 proc modelbench::run {ctx} {
     variable fit_low
     variable fit_high
@@ -210,32 +230,35 @@ proc modelbench::run {ctx} {
     set vdd [dict get $ctx hold_vdd]
     set vstep [expr {$vdd < 1.26 ? $supply_step : -$supply_step}]
 
-    # Fit and compared runs at the corner, and the search's first trial at 27 C and 1.2 V
+    # Fit and compared runs at the corner go beside the search's runs at 27 C and 1.2 V, whose
+    # trials follow one another.
+    variable spare
     set stemp $trim::search_temp
     set svdd $trim::search_vdd
-    set specs [list [list fit $prf_low $temp $vdd $fit_low] \
-                   [list fit $prf_low $temp $vdd $fit_high] \
-                   [list fit $prf_high $temp $vdd $fit_high] \
-                   [list fit $prf_low $temp [expr {$vdd + $vstep}] $fit_high]]
+    set fits [list [list fit $prf_low $temp $vdd $fit_low] \
+                  [list fit $prf_low $temp $vdd $fit_high] \
+                  [list fit $prf_high $temp $vdd $fit_high] \
+                  [list fit $prf_low $temp [expr {$vdd + $vstep}] $fit_high]]
+    set spare $fits
     foreach code $compared {
-        lappend specs [list compare $prf_low $temp $vdd $code]
+        lappend spare [list compare $prf_low $temp $vdd $code]
     }
-    lappend specs [list search $prf_low $stemp $svdd 8]
-    set first [measure_all $ctx $specs]
-    lassign $first low high high20 supply
+    set s [search::run [list modelbench::search_measure $ctx $prf_low $stemp $svdd]]
+    set trimmed [dict get $s code]
+
+    set compares [lmap code [concat $compared [list $trimmed]] {
+        list compare $prf_low $temp $vdd $code
+    }]
+    measure_all $ctx [concat $spare $compares]
+    lassign [measure_all $ctx $fits] low high high20 supply
     set params [fit $low $high $high20 $supply]
     set params_path [file join [dict get $ctx base] model_params.txt]
     write_params $params_path $params
 
-    # Trimmed code: the production search
-    set s [search::run [list modelbench::measure $ctx search $prf_low $stemp $svdd]]
-    set trimmed [dict get $s code]
-
     set points {}
     set meas {}
-    foreach code [concat $compared [list $trimmed]] {
-        set m [measure $ctx compare $prf_low $temp $vdd $code]
-        lappend points $code $prf_low [dict get $m vdd_v]
+    foreach m [measure_all $ctx $compares] {
+        lappend points [dict get $m code] $prf_low [dict get $m vdd_v]
         lappend meas [dict get $m gain_db]
     }
     set gains [model_gains [dict get $ctx base] $params_path $points]

@@ -307,14 +307,18 @@ proc trim::simulate {ctx tag prf temp vdd code} {
 # Runs of {tag prf temp vdd code} at most `workers` at a time, each in its own folder; returns
 # their figures in order. Every started run is waited for before a failure is raised.
 proc trim::simulate_all {ctx specs workers} {
-    set prepared [lmap spec $specs { prepare $ctx {*}$spec }]
     set running {}
     set done {}
     set here [pwd]
-    foreach run $prepared {
+    foreach spec $specs {
         if {[llength $running] >= $workers} {
             lappend done [Wait [lindex $running 0]]
             set running [lrange $running 1 end]
+        }
+        # Decks are written as their runs start, so a deck's time stamp is its run's start.
+        if {[catch {prepare $ctx {*}$spec} run]} {
+            lappend running [list {} 1 $run {}]
+            break
         }
         cd [dict get $run dir]
         set rc [catch {open "|ngspice -b deck.sp >& run.log" w} chan opts]
@@ -337,6 +341,9 @@ proc trim::simulate_all {ctx specs workers} {
 
 proc trim::Wait {item} {
     lassign $item run rc chan opts
+    if {$run eq ""} {
+        return [list 0 $chan]
+    }
     if {$rc} {
         set msg $chan
     } else {
@@ -661,6 +668,9 @@ Library (refusals carry -errorcode {ULUFOLD REFUSED})
   trim::make_deck HEADER NETLIST TEMPLATE CODE PRF TEMP VDD ROOT TITLE   a whole deck
   trim::simulate CTX TAG PRF TEMP VDD CODE     one run: measure::mixer_figures plus dir,
                                                temp_c, code, prf_dbm
+  trim::simulate_all CTX SPECS WORKERS         runs of {TAG PRF TEMP VDD CODE}, at most
+                                               WORKERS at a time; figures in order
+  trim::prepare, trim::finish                  the two halves of one run
   trim::context ARGV                           CTX, from the options and the environment
   trim::run_trim CTX, run_sweep CTX, run_hold CTX   the text to print
   trim::main ARGV                              exit status

@@ -93,13 +93,15 @@ of 134.9 mV at tt and 54.6 mV at ss_cold, and an IF-load margin of 29.5 mV at ss
 doc/gain_vs_code_tt.md, doc/gain_vs_code_ss.md and doc/gain_vs_code_ff.md (`make sweep`, schematic
 with the drawn core's node loads).
 
-The model_gain figures are from `make model-check CORNER=C`, which runs the sign-off bench model
-outside sign-off (see the model section below). Every locked row is met; `signoff/pending` lists the
-project's own budgets that are not, with their best figures. The design review, with the run that
-shows each finding, is doc/design_review.rst; design failures met on the way are in
-doc/failures.md. The integrator's figures, with minimum, typical and maximum over the corners, are
-in doc/datasheet.md. The operating points of the mixer and cmfb benches converge only through
-ngspice's transient fallback at some corners (signoff notes it); their figures are taken from there.
+All three configurations end SIGNOFF PASS, and every locked row is met. The model_gain figures are
+the sign-off bench model's, and `make model-check CORNER=C` gives the same figures outside
+sign-off (see the model section below). `signoff/pending` lists the project's own budgets that are
+not met, each with its best figure. The design review, with the run that shows each finding, is
+doc/design_review.rst, and design failures met on the way are in doc/failures.md. The
+integrator's figures, with minimum, typical and maximum over the corners, are in
+doc/datasheet.md. The operating points of the mixer and cmfb benches converge only through
+ngspice's transient fallback at some corners (signoff notes it), and their figures are taken from
+there.
 
 ## Use
 
