@@ -80,8 +80,10 @@ and a *low* one affects a record or a budget only.
      - low
      - One OpenMP thread a run, extracted runs bounded by the step rule
      - One extracted whole-mixer transient takes 44 s alone (budget 60 s) and 47 to 65 s with
-       eight runs in parallel in the sign-off run. The whole sign-off run takes 12.8 minutes
-       (``.ci/run`` prints each bench's time).
+       eight runs in parallel in the sign-off run. The model bench takes 10 to 12 runs a corner,
+       two side by side with the fits beside the search, and 472 to 554 s a corner in the sign-off
+       run. ``.ci/run`` of a clean clone took 1678 s (28.0 minutes), of which the ulu_fold rows took
+       1051 s and its two faults 493 s (``.ci/run`` prints each bench's time).
    * - Below the cut
      - A model compared at one code would pass with a wrong trim weight
      - medium

@@ -50,26 +50,26 @@ same corner. The runs are:
   model-check` at each corner. That target runs the sign-off bench model outside sign-off, and its
   figures equal the sign-off's.
 
-| parameter | limit | min | typ | max | view | run |
-|---|---|---|---|---|---|---|
-| Gain at the default code 1000 | >= 8 dB at tt | 8.74 | 9.96 | 10.39 | extracted | S (mixer) |
-| Gain after trim, 27 C and 1.2 V | 9.5 to 10.5 dB | 9.96 | 9.96 | 10.08 | extracted | S (trim) |
-| Gain after trim, at the corner | 8 to 12 dB | 9.25 | 9.96 | 9.96 | extracted | S (trim) |
-| Gain after trim, 1.08 to 1.32 V, -40 to 85 C | 8 to 12 dB | 8.96 | 9.95 | 10.64 | extracted | H |
-| Gain after trim, 6 mismatch samples at tt | 9.5 to 10.5 dB | 9.86 | | 10.11 | extracted | S (trim) |
-| Gain step between adjacent codes | | 0.20 | | 0.44 dB | model | M |
-| Gain change from -30 to -20 dBm | >= -1 dB | -0.24 | -0.18 | -0.17 | extracted | S (trim) |
-| Input 1 dB compression point | | -14.35 | -13.06 | -13.06 dBm | model | M |
-| IIP3, tones at 5.80 and 5.82 GHz | >= -8 dBm | | -3.18 | | extracted | S (iip3) |
-| Gain flatness, 5.15 to 5.85 GHz, LO tracking | <= 2 dB (goal) | | 0.55 | | extracted | S (band) |
-| DSB noise figure, estimate from .noise | <= 14 dB (goal) | | 17.68 | | extracted | S (nf) |
-| Supply power after trim | <= 4.6 mW at tt | | 4.49 | | extracted | S (trim) |
-| Supply power, 1.08 to 1.32 V, -40 to 85 C | | 3.04 | 4.49 | 6.51 mW | extracted | H |
-| IF common-mode loop phase margin | >= 55 deg | 76.7 | 85.4 | 89.5 | extracted | S (cmfb) |
-| IF common-mode loop gain | >= 20 dB | 37.1 | 39.8 | 42.2 | extracted | S (cmfb) |
-| IF common-mode error | <= 20 mV | 5.2 | 7.6 | 7.7 | extracted | S (cmfb) |
-| Reference current 20 us after a supply ramp | >= 5 uA | 6.4 | 10.1 | 11.2 uA | schematic | S (startup) |
-| Model gain against the extracted core | <= 1 dB | 0.03 | 0.03 | 0.37 dB | model | S (model) |
+| parameter | limit | min | typ | max | unit | view | run |
+|---|---|---|---|---|---|---|---|
+| Gain at the default code 1000 | >= 8 at tt | 8.74 | 9.96 | 10.39 | dB | extracted | S (mixer) |
+| Gain after trim, 27 C and 1.2 V | 9.5 to 10.5 | 9.96 | 9.96 | 10.08 | dB | extracted | S (trim) |
+| Gain after trim, at the corner | 8 to 12 | 9.25 | 9.96 | 9.96 | dB | extracted | S (trim) |
+| Gain after trim, 1.08 to 1.32 V, -40 to 85 C | 8 to 12 | 8.96 | 9.95 | 10.64 | dB | extracted | H |
+| Gain after trim, 6 mismatch samples at tt | 9.5 to 10.5 | 9.86 |  | 10.11 | dB | extracted | S (trim) |
+| Gain step between adjacent codes |  | 0.20 |  | 0.44 | dB | model | M |
+| Gain change from -30 to -20 dBm | >= -1 | -0.24 | -0.18 | -0.17 | dB | extracted | S (trim) |
+| Input 1 dB compression point |  | -14.35 | -13.06 | -13.06 | dBm | model | M |
+| IIP3, tones at 5.80 and 5.82 GHz | >= -8 |  | -3.18 |  | dBm | extracted | S (iip3) |
+| Gain flatness, 5.15 to 5.85 GHz, LO tracking | <= 2 (goal) |  | 0.55 |  | dB | extracted | S (band) |
+| DSB noise figure, estimate from .noise | <= 14 (goal) |  | 17.68 |  | dB | extracted | S (nf) |
+| Supply power after trim | <= 4.6 at tt |  | 4.49 |  | mW | extracted | S (trim) |
+| Supply power, 1.08 to 1.32 V, -40 to 85 C |  | 3.04 | 4.49 | 6.51 | mW | extracted | H |
+| IF common-mode loop phase margin | >= 55 | 76.7 | 85.4 | 89.5 | deg | extracted | S (cmfb) |
+| IF common-mode loop gain | >= 20 | 37.1 | 39.8 | 42.2 | dB | extracted | S (cmfb) |
+| IF common-mode error | <= 20 | 5.2 | 7.6 | 7.7 | mV | extracted | S (cmfb) |
+| Reference current 20 us after a supply ramp | >= 5 | 6.4 | 10.1 | 11.2 | uA | schematic | S (startup) |
+| Model gain against the extracted core | <= 1 | 0.03 | 0.03 | 0.37 | dB | model | S (model) |
 
 The noise figure misses its goal of 14 dB, and the gain flatness meets its goal; neither is binding.
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise with the
