@@ -106,9 +106,9 @@ This takes five measurements at most. On the simulated parts the code was 1000 a
 EMF) with sine edges. The LO is AC-coupled onto the quad's gates, whose bias is set inside, so the
 source needs no DC. Other LO levels were not simulated.
 
-**RF input.** The input is not matched to 50 ohm. The RF pin amplitude is 0.92 of the source EMF at
-every corner (the model's k_in), so the voltage gain from the source EMF is about 0.7 dB below the
-figures above.
+**RF input.** The input is not matched to 50 ohm. The RF pin amplitude is 0.92 to 0.93 of the
+source EMF over the corners (the model's k_in), so the voltage gain from the source EMF is about
+0.7 dB below the figures above.
 
 **IF load.** The outputs are DC-coupled at 0.64 vdd (0.77 V at 1.2 V) and held there by the
 common-mode loop, which was checked with 2 kohm differential and 0.5 pF on each pin. A heavier load
