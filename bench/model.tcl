@@ -196,10 +196,6 @@ proc modelbench::measure_all {ctx specs} {
     }]
 }
 
-proc modelbench::measure {ctx tag prf temp vdd code} {
-    return [lindex [measure_all $ctx [list [list $tag $prf $temp $vdd $code]]] 0]
-}
-
 # A search trial, with one spare run of the corner beside it
 proc modelbench::search_measure {ctx prf temp vdd code} {
     variable cache
@@ -287,8 +283,7 @@ proc modelbench::run {ctx} {
     }
     append text "runs = $trim::runs\n"
     append text "gain_err_db = [format %.3f [expr {abs($err)}]]\n"
-    set view [expr {[regexp -line {^\* core, extracted by Magic} \
-                         [trim::Read [dict get $ctx netlist] netlist]] ? "extracted" : "schematic"}]
+    set view [trim::core_view [dict get $ctx netlist]]
     append text "# compared: model against the $view core (transistors), corner [dict get $ctx corner],\
                  -30 dBm, codes [join [lmap c $compared {search::bits $c}] { }] and trimmed\
                  [search::bits $trimmed]; worst at $at\n"

@@ -89,9 +89,10 @@ and a *low* one affects a record or a budget only.
      - medium
      - The model is fitted at 0001 and 0111, which use only the three small legs, and compared at
        0000, 1000, 1111 and the trimmed code. The bench prints the worst error.
-     - ``make model-check`` gives gain_err_db 0.03 (tt), 0.37 (ss_hot, at 1111), 0.07 (ss_cold)
-       and 0.08 dB (ff_cold). With the MSB leg at half its units (the fault
-       ``trim_msb_half_units``) it gives 1.21 dB at ff_cold, at code 1000.
+     - Sign-off ``model_gain`` (model against the extracted core) gives 0.03 (tt), 0.37
+       (ss_hot, at 1111), 0.07 (ss_cold) and 0.08 dB (ff_cold). With the MSB leg at half its
+       units (the fault ``trim_msb_half_units``) the sign-off's fault run gives 1.14 (ss_hot) to
+       1.24 dB (tt), each at code 1000, so the row fails.
    * - Case 1
      - IF loads and quad sinks on different temperature laws
      - high

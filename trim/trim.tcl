@@ -296,12 +296,7 @@ proc trim::finish {run rc msg opts} {
 
 # One ngspice run of the template; returns the mixer figures and the read-back conditions.
 proc trim::simulate {ctx tag prf temp vdd code} {
-    set run [prepare $ctx $tag $prf $temp $vdd $code]
-    set here [pwd]
-    cd [dict get $run dir]
-    set rc [catch {exec ngspice -b deck.sp >& run.log} msg opts]
-    cd $here
-    return [finish $run $rc $msg $opts]
+    return [lindex [simulate_all $ctx [list [list $tag $prf $temp $vdd $code]] 1] 0]
 }
 
 # Runs of {tag prf temp vdd code} at most `workers` at a time, each in its own folder; returns

@@ -152,4 +152,4 @@ tracks are now drawn as wide as a via pad.
 The bench still fed 20 uA into each copy of the trim block and divided by 5 uA for the unit count
 after I_u had been halved to 2.5 uA (itrim 10 uA), so its code table ran at twice
 the real current density. It now feeds the 10 uA of the bias block, and `make block B=trim_codes
-CORNER=tt` reads 12.12 units at code 0000 and 20.18 at 1000.
+CORNER=tt` (schematic) reads 12.12 units at code 0000 and 20.18 at 1000.
