@@ -28,15 +28,15 @@ build/xschem/%.spice: xschem/%.sch
 sim: netlist lay
 	signoff sim $(CONFIG) mixer --corner $(CORNER)
 
-# The production trim procedure on the extracted leaves (core, cmfb, ref) at a corner
-# (tt ss ff, or a sign-off corner name) and a mismatch seed (0: none): search at 27 C and 1.2 V, then
-# hold at the corner's conditions.
-EXTRACTED := build/extracted/core.spice build/extracted/cmfb.spice build/extracted/ref.spice
+# The production trim procedure on the sign-off's netlists (core, cmfb and ref as the project
+# extracts them) at a corner (tt ss ff, or a sign-off corner name) and a mismatch seed (0: none):
+# search at 27 C and 1.2 V, then hold at the corner's conditions.
+EXTRACTED := build/merged/core.spice build/merged/cmfb.spice build/merged/ref.spice
 
 trim: netlist $(EXTRACTED)
 	tclsh trim/trim.tcl -corner $(CORNER) -seed $(SEED)
 
-# The search on the extracted leaves, then its code held at 1.08, 1.2, 1.32 V and -40, 27, 85 C; the
+# The search on the sign-off's netlists, then its code held at 1.08, 1.2, 1.32 V and -40, 27, 85 C; the
 # page is written to doc/trim_hold_$(CORNER).md.
 hold: netlist $(EXTRACTED)
 	tclsh trim/trim.tcl -hold -corner $(CORNER) -seed $(SEED) > build/trim_hold_$(CORNER).md.tmp
@@ -145,7 +145,7 @@ ALLCONFIGS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard 
 CONFIGS := $(filter ulu_fold macro,$(ALLCONFIGS)) $(filter-out ulu_fold macro,$(ALLCONFIGS))
 SIGNOFF_JOBS ?= 3
 
-signoff: netlist lay
+signoff: netlist lay pex
 	@$(MAKE) --no-print-directory -k -j$(SIGNOFF_JOBS) $(patsubst %,signoff-%,$(CONFIGS))
 
 signoff-%:
@@ -204,8 +204,14 @@ lay-ulu_fold: lay-core lay-cmfb lay-ref
 lvs: lay
 	@for c in $(DRAWN); do signoff run signoff/$$c.toml --only drc,lvs || exit 1; done
 
-pex: lay
-	@for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c || exit 1; done
+# signoff's extraction of each leaf (build/extracted, a device a finger), then the project's
+# (build/merged, each group of parallel fingers one instance with m), which ulu_fold.toml signs off on
+pex: $(patsubst %,merged-%,$(DRAWN))
+
+merged-%: lay-%
+	signoff extract signoff/$*.toml $*
+	@mkdir -p build/merged
+	tclsh layout/merge.tcl build/extracted/$*.spice build/merged/$*.spice
 
 # What an integrator takes: GDS, LEF, LVS netlist, the fully extracted netlist, the real-number model,
 # the symbol and the datasheet, in build/views/ (never committed).
