@@ -127,6 +127,12 @@ psrr: netlist pex
 	tclsh bench/psrr.tcl -views "macro extracted" -corner tt -workers $(PSRR_WORKERS) \
 	  -dir build/rec/psrr -out doc/supply_rejection.md
 
+# Gain at code 1000 at every corner on signoff's one-finger extraction and on the project's merged
+# one, side by side, written to doc/views_compare.md; eight whole-mixer runs.
+.PHONY: views-compare
+views-compare: netlist pex
+	tclsh bench/views_compare.tcl doc/views_compare.md
+
 # Operating-point margins of every sink, pair device, switch and load (design review DR5).
 op: netlist
 	bash bench/block/run.sh core_op $(CORNER)
