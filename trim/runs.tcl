@@ -26,17 +26,23 @@ namespace eval trim {
 
     # view -> its netlists, from the project root
     variable views {
+        merged    {build/merged/core.spice build/merged/cmfb.spice build/merged/ref.spice}
         extracted {build/extracted/core.spice build/extracted/cmfb.spice build/extracted/ref.spice}
         schematic {build/xschem/gm.spice build/xschem/quad.spice build/xschem/ifload.spice
                    build/xschem/cmfb.spice build/xschem/bias.spice build/xschem/trim.spice}
     }
     variable leaves {core cmfb ref}
 
-    # each leaf's own first line, after "* CELL, ", and how it is headed in a joined netlist
+    # each leaf's own first line, after "* CELL, ", as make pex writes it
     variable first_lines {
+        merged    "extracted by the project: Magic's parallel fingers merged with m"
         extracted "extracted by Magic"
     }
+
+    # how a leaf is headed in a joined netlist; signoff heads the project's leaves with the
+    # words before the colon only
     variable marks {
+        merged    "extracted by the project"
         extracted "extracted by Magic"
     }
 }
@@ -551,11 +557,11 @@ proc trim::context {argv} {
         dict set ctx corner $corner
         dict set ctx seed $seed
         set view [expr {[dict exists $opts -netlist] ? "netlist"
-                        : [dict exists $opts -view] ? [dict get $opts -view] : "extracted"}]
+                        : [dict exists $opts -view] ? [dict get $opts -view] : "merged"}]
         dict set ctx view $view
         set tag ${corner}_seed$seed
         if {$mode ne "trim"} { append tag _$mode }
-        if {$view eq "schematic"} { append tag _schematic }
+        if {$view in {extracted schematic}} { append tag _$view }
         set base [expr {[dict exists $opts -dir] ? [dict get $opts -dir]
                         : [file join $root build trim $tag]}]
         set base [file normalize $base]
@@ -626,12 +632,16 @@ Options
                 sign-off corners. The header is written here, as signoff writes it.
   -seed S       0 (default): no mismatch; S > 0: the kit's mismatch MOS sections and
                 .option seed=S, one sample for every run of the call
-  -view V       extracted (default): build/extracted/core.spice (make pex) with cmfb, bias
-                and trim from build/xschem; schematic: every block from build/xschem
+  -view V       merged (default): build/merged/{core,cmfb,ref}.spice (make pex), the
+                sign-off's netlists, parallel fingers merged with m; extracted:
+                build/extracted, signoff's own extraction, a device a finger; schematic:
+                every block from build/xschem. Each drawn leaf must begin with its own
+                first line (`* core, extracted by the project: ...` or `* core, extracted
+                by Magic`).
   -netlist FILE this netlist in place of the view's
   -template F   the bench (default bench/mixer.sp)
   -dir DIR      the run folder (default build/trim/C_seedS, with _sweep or _hold, and
-                _schematic for that view); every run has its own subfolder
+                _extracted or _schematic for those views); every run has its own subfolder
   Under signoff (no -corner) the header, netlist, folder and hold conditions come from
   SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP, SIGNOFF_VDD, SIGNOFF_CORNER.
 
@@ -652,7 +662,9 @@ Printed figures (trim), one `name = number` a line
   power_mw         supply power, hold conditions, -30 dBm
   search_temp_c, search_vdd_v, hold_temp_c, hold_vdd_v   conditions read back from the runs
   runs             ngspice runs of the call
-  then `# core extracted` (or schematic) and `# code 1010 (searched 1000 1100 1010 1011)`.
+  then the view of each leaf in the netlist, `# core merged, cmfb merged, ref merged`
+  (extracted for Magic's own, schematic otherwise), and
+  `# code 1010 (searched 1000 1100 1010 1011)`.
   Sweep: gain_code0000_db to gain_code1111_db.
 
 Refusals: `trim: why` on stderr, exit status 1, no figure. Among them: a missing netlist
@@ -661,7 +673,8 @@ a temperature or supply read back off what the deck asked, a failed run or a dir
 a raw file that does not cover the window 15 to 25 ns or steps over 1/30 RF period, and a
 spent run budget.
 
-Library (refusals carry -errorcode {ULUFOLD REFUSED})
+Library (trim/trim.tcl the procedure, trim/runs.tcl its runs; refusals carry
+-errorcode {ULUFOLD REFUSED})
   trim::corner_header CORNER SEED ?PDK_ROOT?   header text of a corner outside signoff
   trim::corner_conditions CORNER               {temp vdd}
   trim::rewrite_header TEXT TEMP VDD           the header with its .temp and vdd replaced
@@ -673,6 +686,8 @@ Library (refusals carry -errorcode {ULUFOLD REFUSED})
                                                WORKERS at a time; figures in order
   trim::prepare, trim::finish                  the two halves of one run
   trim::context ARGV                           CTX, from the options and the environment
+  trim::join_view VIEW DIR                     the view's netlists, checked, joined in DIR
+  trim::leaf_views NETLIST, core_view NETLIST  leaf -> merged, extracted or schematic
   trim::run_trim CTX, run_sweep CTX, run_hold CTX   the text to print
   trim::main ARGV                              exit status
   search::run MEASURE ?-target_db DB?          dict: code range_end result order runs;

@@ -163,9 +163,11 @@ A clean-clone run took 3375 s on 8 cores, over the project's 30 minutes (signoff
 
 The transconductor current is set in production by the 4-bit code on trim3..trim0. The procedure
 is `trim/trim.tcl`, and the same script is signoff's command bench `trim`, so the sign-off rows and a
-production run find the code the same way. Outside signoff it writes the deck header for the corner
-itself, as signoff does, and it simulates core, cmfb and ref extracted from their layouts
-(build/extracted/, `make pex`) with the estimated wires of spice/ulu_fold.spice between them.
+production run find the code the same way. Its simulation runs, decks, views and pages are in
+`trim/runs.tcl`. Outside signoff it writes the deck header for the corner itself, as signoff does,
+and it simulates the netlists that signoff/ulu_fold.toml signs off on, with the estimated wires of
+spice/ulu_fold.spice between them. These are core, cmfb and ref as Magic extracts them, with each
+group of parallel fingers merged into one instance with m (build/merged/, `make pex`).
 
 To trim one part, give the process corner and the mismatch seed:
 
@@ -181,27 +183,27 @@ and keeps it while the IF amplitude stays at or below the target, 10 dB over the
 the same run. The code is then the nearer to the target of that result and the next code up, and a
 tie keeps the lower current. This takes five runs at most. The code is then held at the corner's
 supply and temperature with one run at -30 dBm and one at -20 dBm. At 27 C and 1.2 V the search's own
-run of the code is the -30 dBm hold, so a call takes at most seven runs of about 90 s each. Every
+run of the code is the -30 dBm hold, so a call takes at most seven runs of about 20 s each. Every
 amplitude is one DFT bin of the differential pin voltage over the window 15 to 25 ns, which holds
 whole periods of RF, LO and IF.
 
-The call for the example above printed (leaves extracted, 2026-12-25):
+The call for the example above printed (merged leaves, 2026-12-25):
 
-    code = 9
+    code = 10
     range_end = 0
-    gain_before_db = 9.659
-    gain_trimmed_db = 9.919
-    gain_db = 9.919
-    gain_20_db = 9.725
-    gain_change_db = -0.194
-    power_mw = 4.194
+    gain_before_db = 9.594
+    gain_trimmed_db = 10.108
+    gain_db = 10.108
+    gain_20_db = 9.922
+    gain_change_db = -0.187
+    power_mw = 4.233
     search_temp_c = 27.00
     search_vdd_v = 1.2000
     hold_temp_c = 27.00
     hold_vdd_v = 1.2000
     runs = 5
-    # core extracted, cmfb extracted, ref extracted
-    # code 1001 (searched 1000 1100 1010 1001)
+    # core merged, cmfb merged, ref merged
+    # code 1010 (searched 1000 1100 1010 1001)
 
 | figure | meaning |
 |---|---|
@@ -217,9 +219,10 @@ The call for the example above printed (leaves extracted, 2026-12-25):
 | hold_temp_c, hold_vdd_v | the same for the -30 dBm hold |
 | runs | ngspice runs of the call |
 
-The line `# core extracted, cmfb extracted, ref extracted` says which leaves the netlist holds as
-Magic's extraction (`schematic` otherwise), and the last line gives the code in bits with the codes
-measured, in order.
+The line `# core merged, cmfb merged, ref merged` gives the view of each leaf in the netlist, as the
+line that heads the leaf says. It is `merged` for the project's extraction, `extracted` for Magic's
+own (`-view extracted`, build/extracted/, a device a finger, kept for comparison) and `schematic`
+otherwise. The last line gives the code in bits with the codes measured, in order.
 
 To see how well one code holds over the whole supply and temperature range, run
 
@@ -237,8 +240,8 @@ stderr and exits with status 1, and make stops there. The usual refusals are:
 
 | message | cause |
 |---|---|
-| no extracted core .../build/extracted/core.spice: run make pex | a leaf (core, cmfb or ref) has not been extracted |
-| ... does not begin with '* core, extracted by Magic': run make pex | the file is not Magic's extraction |
+| no merged core .../build/merged/core.spice: run make pex | a leaf (core, cmfb or ref) has not been extracted |
+| ... does not begin with '* core, extracted by the project: Magic's parallel fingers merged with m': run make pex | the file is not the project's extraction (a copy of Magic's, for example) |
 | no schematic netlist ...: run make netlist | a block has no netlist (`-view schematic`) |
 | the header holds 2 .temp lines, not exactly one | ngspice would keep only the last of them |
 | run03_search_code10: simulated at 50 C, the deck asked for 27 C | the deck overrides the temperature |
@@ -273,8 +276,8 @@ the trimmed code, and compares the model with the transistors at codes 0000, 100
 trimmed code at the corner's supply, -30 dBm. The fit codes use only the three small trim legs, so
 every compared code but 0000 depends on the MSB leg that the fit never saw. The bench prints
 gain_err_db, the worst |model - transistors|, and a line naming the compared core, which is the
-extracted one. Two runs go side by side, each in its own folder under build/model/CORNER (or
-signoff's run folder), and a call takes at most 13 ngspice runs.
+merged one of the sign-off's netlists. Two runs go side by side, each in its own folder under
+build/model/CORNER (or signoff's run folder), and a call takes at most 13 ngspice runs.
 
     make model-check CORNER=ff      # the same comparison at one corner (tt, ss, ff or a sign-off corner)
     make -j4 model-records          # doc/model_records.md at the four sign-off corners, model figures
