@@ -43,18 +43,19 @@ hold: netlist $(EXTRACTED)
 	mv build/trim_hold_$(CORNER).md.tmp doc/trim_hold_$(CORNER).md
 	@cat doc/trim_hold_$(CORNER).md
 
-# The real-number model fitted and compared with the extracted transistors at one corner (tt ss ff or
-# a sign-off corner name), as the sign-off bench model does; the output is kept for the records.
+# The real-number model fitted and compared with transistor runs on the sign-off's netlists at one
+# corner (tt ss ff or a sign-off corner name), as the sign-off bench model does; the output is kept
+# for the records.
 model-check: netlist $(EXTRACTED)
 	@mkdir -p build/model/$(CORNER)
 	@set -o pipefail; tclsh bench/model.tcl -corner $(CORNER) | tee build/model/$(CORNER)/check.tmp
-	@grep -q '^# compared: model against the extracted core' build/model/$(CORNER)/check.tmp \
-	  || { echo "model-check: the compared core is not the extracted one" >&2; exit 1; }
+	@grep -q '^# compared: model against the merged core' build/model/$(CORNER)/check.tmp \
+	  || { echo "model-check: the compared core is not the merged one" >&2; exit 1; }
 	@mv build/model/$(CORNER)/check.tmp build/model/$(CORNER)/check.txt
 
 # Model records at the sign-off corners, written to doc/model_records.md with the plot data in
-# build/plots/. A corner's check is reused while build/model/CORNER/check.txt exists; make -j4
-# runs the four checks side by side.
+# build/plots/. A corner's check is reused while build/model/CORNER/check.txt exists, and one
+# made on another netlist is refused; make -j4 runs the four checks side by side.
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 model-records: $(patsubst %,build/model/%/check.txt,$(MODEL_CORNERS))
 	tclsh model/records.tcl "$(MODEL_CORNERS)" doc/model_records.md build/plots
@@ -100,15 +101,15 @@ crossings: netlist
 .PHONY: mc lo-drive psrr
 
 # The production trim at tt on mismatch seeds 1 to 30, MC_WORKERS calls at a time, on the
-# leaf-extracted view; doc/mc_tt.md lists every seed, a failed one with its reason. About 90
-# minutes with 3 workers.
+# sign-off's netlists; doc/mc_tt.md lists every seed, a failed one with its reason. A mixer run
+# here takes about a quarter of the time it takes on Magic's one-finger netlists.
 MC_WORKERS ?= 4
 mc: netlist $(EXTRACTED)
 	tclsh trim/mc.tcl -corner tt -first 1 -last 30 -workers $(MC_WORKERS) -dir build/rec/mc_tt \
 	  -out doc/mc_tt.md
 
 # Gain at code 1000 and -30 dBm RF with the LO from -3 to +3 dBm, on the fully extracted macro
-# (LO_VIEW=extracted for the leaf-extracted one), written to doc/lo_drive.md; 21 runs of about
+# (LO_VIEW=merged for the sign-off's leaf netlists), written to doc/lo_drive.md; 21 runs of about
 # 200 s at the three corners. Every leaf and the top are extracted again first.
 LO_CORNERS ?= tt ss_cold ff_cold
 LO_VIEW ?= macro
@@ -119,12 +120,12 @@ lo-drive: netlist pex
 	  -dir build/rec/lo_drive -out doc/lo_drive.md
 
 # Supply ripple to the differential and common-mode IF at 1 and 100 MHz with the LO held, through a
-# 0.5 ohm, 1 nH bond wire, on the fully extracted and the leaf-extracted macro side by side;
-# written to doc/supply_rejection.md.
+# 0.5 ohm, 1 nH bond wire, on the fully extracted macro and the sign-off's leaf netlists side by
+# side; written to doc/supply_rejection.md.
 PSRR_WORKERS ?= 2
 psrr: netlist pex
 	signoff extract signoff/macro.toml ulu_fold --out build/rec/extract_macro
-	tclsh bench/psrr.tcl -views "macro extracted" -corner tt -workers $(PSRR_WORKERS) \
+	tclsh bench/psrr.tcl -views "macro merged" -corner tt -workers $(PSRR_WORKERS) \
 	  -dir build/rec/psrr -out doc/supply_rejection.md
 
 # Operating-point margins of every sink, pair device, switch and load (design review DR5).
@@ -157,10 +158,10 @@ signoff-%:
 block: netlist
 	bash bench/block/run.sh $(B) $(CORNER)
 
-# The gain once awake after a release from power-down with RF and LO on, on the extracted leaves,
-# outside CI (about an hour a run at the RF step bound): build/block/wake_gain/CORNER_extracted.
+# The gain once awake after a release from power-down with RF and LO on, on the sign-off's leaf
+# netlists, outside CI (a long run at the RF step bound): build/block/wake_gain/CORNER_merged.
 wake-gain: netlist $(EXTRACTED)
-	bash bench/block/run.sh wake_gain $(CORNER) extracted
+	bash bench/block/run.sh wake_gain $(CORNER) merged
 
 # The drawn cells: layout/CELL.tcl draws build/layout/CELL.mag and CELL.gds with the kit's device
 # generators, sized from the schematics; KLayout then adds the rppd EXTBlock that Magic leaves out.

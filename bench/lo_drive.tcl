@@ -63,15 +63,15 @@ proc lodrive::view_netlist {view dir} {
             set path [file join $dir ulu_fold.spice]
             file copy -force $source $path
         }
-        extracted {
-            set path [trim::join_view extracted $dir]
+        merged - extracted {
+            set path [trim::join_view $view $dir]
             dict for {leaf v} [trim::leaf_views $path] {
-                if {$v ne "extracted"} {
-                    Fail "$leaf in $path is not Magic's extraction"
+                if {$v ne $view} {
+                    Fail "$leaf in $path is not of the $view view"
                 }
             }
         }
-        default { Fail "unknown view '$view' (known: macro, extracted)" }
+        default { Fail "unknown view '$view' (known: macro, merged, extracted)" }
     }
     return [list $path [view_sentence $view]]
 }
@@ -82,13 +82,19 @@ proc lodrive::view_sentence {view} {
             return "the fully extracted macro (build/extracted/ulu_fold.spice, Magic's extraction\
                     of the drawn top with its wires and its 24 pF of drawn decoupling)"
         }
+        merged {
+            return "the sign-off's leaf netlists (core, cmfb and ref extracted by Magic with each\
+                    group of parallel fingers merged into one instance with m, build/merged, with\
+                    the estimated wires and the schematic decoupling of spice/ulu_fold.spice\
+                    between them)"
+        }
         extracted {
-            return "the leaf-extracted macro (core, cmfb and ref extracted by Magic, with the\
-                    estimated wires and the schematic decoupling of spice/ulu_fold.spice between\
-                    them)"
+            return "the leaf-extracted macro (core, cmfb and ref as Magic extracts them, one\
+                    instance a finger, build/extracted, with the estimated wires and the schematic\
+                    decoupling of spice/ulu_fold.spice between them)"
         }
     }
-    Fail "unknown view '$view' (known: macro, extracted)"
+    Fail "unknown view '$view' (known: macro, merged, extracted)"
 }
 
 proc lodrive::run {corners view workers dir} {
@@ -133,7 +139,8 @@ proc lodrive::record {corners view dir} {
     variable prf
     set dir [file normalize $dir]
     set sentence [view_sentence $view]
-    set netlist [file join $dir [dict get {macro ulu_fold.spice extracted netlist.spice} $view]]
+    set netlist [file join $dir [dict get {macro ulu_fold.spice merged netlist.spice
+                                            extracted netlist.spice} $view]]
     set cells [dict create]
     set first {}
     set last {}
@@ -265,7 +272,7 @@ proc lodrive::main {argv} {
     set opts [dict create -corners tt -view macro -workers 4 -page 0]
     foreach {k v} $argv {
         if {$k ni {-corners -view -workers -dir -out -page}} {
-            puts stderr "usage: tclsh bench/lo_drive.tcl ?-corners LIST? ?-view macro|extracted?\
+            puts stderr "usage: tclsh bench/lo_drive.tcl ?-corners LIST? ?-view macro|merged|extracted?\
                          ?-workers N? ?-page 1? -dir DIR -out PAGE"
             return 2
         }

@@ -83,6 +83,18 @@ test rec-1.9 {a seed with no folder is listed as not run} -body {
     regexp -line {^\| 4 \| failed \|.*not run} $page
 } -result 1
 
+test rec-1.10 {a record on the merged netlists names them, and refuses a seed that ran another view} -body {
+    set dir [mc_folder]
+    spit [file join $dir run.txt] [string map {extracted merged} [slurp [file join $dir run.txt]]]
+    set merged [string map {"core extracted, cmfb extracted, ref extracted" "core merged, cmfb merged, ref merged"} \
+                    [slurp [file join $::cases mc_trim_ok.txt]]]
+    spit [file join [mc::seed_dir $dir 2] trim.txt] $merged
+    set page [mc::page tt {1 2 3} $dir]
+    list [regexp {core, cmfb and ref are the sign-off's netlists,.*\(build/merged\)} $page] \
+        [regexp -line {^\| 1 \| failed \|.*simulated core extracted, cmfb extracted, ref extracted, not the record's core merged, cmfb merged, ref merged} $page] \
+        [regexp -line {^\| 2 \| 1010 \| 9.55 \| 10.06 \|} $page]
+} -result {1 1 1}
+
 # 2. LO drive
 
 test rec-2.1 {the template's 0 dBm LO line becomes a level and its amplitude} -body {
@@ -109,6 +121,12 @@ test rec-2.4 {a template whose LO line is not the 0 dBm one is refused} -body {
 test rec-2.5 {an LO level that is not a number is refused} -body {
     refusal {lodrive::lo_template [slurp [file join $::root bench mixer.sp]] 3dBm}
 } -result {{ULUFOLD REFUSED} {LO level '3dBm' is not a number}}
+
+test rec-2.7 {the LO record's leaf views: merged and Magic's own, each named on the page} -body {
+    list [regexp {build/merged} [lodrive::view_sentence merged]] \
+        [regexp {build/extracted,} [lodrive::view_sentence extracted]] \
+        [refusal {lodrive::view_sentence layout}]
+} -result {1 1 {{ULUFOLD REFUSED} {unknown view 'layout' (known: macro, merged, extracted)}}}
 
 # 3. Supply rejection
 
@@ -175,6 +193,15 @@ test rec-3.11 {the page prints a failed view as failed, with its reason} -body {
     list [regexp -line {^\| balanced \| differential IF \| -100.0 \| -40.0 \| failed \| failed \|$} $page] \
         [regexp {The leaf-extracted run failed and gives no figure: ngspice failed in x} $page]
 } -result {1 1}
+
+test rec-3.12 {the page names the merged leaves and their netlists} -body {
+    set results [dict create macro [dict create ok 1 figures [psrr::figures [file join $::cases psrr_run]]] \
+                     merged [dict create ok 0 reason "ngspice failed in y"]]
+    set page [psrr::page {macro merged} tt $results 0 100 2 $::scratch]
+    list [regexp {\| merged leaves, 1 MHz \(dB\) \|} $page] \
+        [regexp {The merged leaves are the sign-off's netlists,.*\(build/merged\)} $page] \
+        [regexp {The merged leaves run failed and gives no figure: ngspice failed in y} $page]
+} -result {1 1 1}
 
 test rec-2.6 {an LO record keeps missing and broken runs as misses} -body {
     set dir [file join $::scratch lo]

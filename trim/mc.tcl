@@ -179,6 +179,22 @@ proc mc::Read {path} {
     return [measure::read_text $path file]
 }
 
+# run.txt of a record: started, finished, workers, netlist and its leaf views
+proc mc::run_info {dir} {
+    set info [dict create]
+    foreach line [split [Read [file join $dir run.txt]] "\n"] {
+        if {[regexp {^(\w+) = (.*)$} $line -> k v]} {
+            dict set info $k $v
+        }
+    }
+    foreach k {started finished workers netlist views} {
+        if {![dict exists $info $k]} {
+            Fail "[file join $dir run.txt] has no $k"
+        }
+    }
+    return $info
+}
+
 proc mc::Status {sdir} {
     set f [dict create]
     foreach line [split [Read [file join $sdir status.txt]] "\n"] {
@@ -212,9 +228,12 @@ proc mc::seed_result {dir seed} {
     if {[catch {parse_trim [Read [file join $sdir trim.txt]]} f]} {
         return [dict create ok 0 seconds [dict get $st seconds] reason "unread output: $f"]
     }
-    if {[dict get $f views] ne "core extracted, cmfb extracted, ref extracted"} {
+    if {[catch {dict get [run_info $dir] views} views]} {
+        return [dict create ok 0 seconds [dict get $st seconds] reason $views]
+    }
+    if {[dict get $f views] ne $views} {
         return [dict create ok 0 seconds [dict get $st seconds] \
-                    reason "simulated [dict get $f views], not the leaf-extracted view"]
+                    reason "simulated [dict get $f views], not the record's $views"]
     }
     return [dict merge $f [dict create ok 1 seconds [dict get $st seconds]]]
 }
@@ -231,17 +250,7 @@ proc mc::page {corner seeds dir} {
     variable gain_min
     variable gain_max
     variable power_max
-    set info [dict create]
-    foreach line [split [Read [file join $dir run.txt]] "\n"] {
-        if {[regexp {^(\w+) = (.*)$} $line -> k v]} {
-            dict set info $k $v
-        }
-    }
-    foreach k {started finished workers netlist views} {
-        if {![dict exists $info $k]} {
-            Fail "[file join $dir run.txt] has no $k"
-        }
-    }
+    set info [run_info $dir]
     set first [lindex $seeds 0]
     set last [lindex $seeds end]
 
@@ -300,11 +309,10 @@ proc mc::page {corner seeds dir} {
               seed is the kit's mismatch MOS sections with .option seed=N at process $corner,\
               27 C and 1.2 V, and every call searches and holds the code there, so the gain after\
               trim is gain_trimmed_db and the power is taken at the trimmed code with RF at -30 dBm.\n\n"
-    append t "The view is the leaf-extracted macro: core, cmfb and ref\
-              extracted from their layouts by Magic, with the estimated wire loads of\
-              spice/ulu_fold.spice between them and its 22 decoupling units as schematic cmim. It is\
-              not the fully extracted macro, whose mixer run takes about four times as long. All\
-              seeds ran on one copy of the netlist,\
+    set views [dict create {*}[string map {, {}} [dict get $info views]]]
+    append t "[trim::leaves_sentence $views] The estimated wire loads of spice/ulu_fold.spice\
+              join them, with its 22 decoupling units as schematic cmim, so this is not the fully\
+              extracted macro. All seeds ran on one copy of the netlist,\
               [trim::Relative [file join $dir [file tail [dict get $info netlist]]]].\n\n"
 
     if {$measured >= 2} {
@@ -413,11 +421,11 @@ proc mc::main {argv} {
             # One copy of the netlist for every seed, so that a re-extraction during the run
             # cannot split the record over two layouts.
             file mkdir $dir
-            set netlist [trim::join_view extracted $dir]
+            set netlist [trim::join_view merged $dir]
             set views [trim::leaf_views $netlist]
             dict for {leaf view} $views {
-                if {$view ne "extracted"} {
-                    Fail "$leaf in $netlist is not Magic's extraction"
+                if {$view ne "merged"} {
+                    Fail "$leaf in $netlist is not the project's extraction"
                 }
             }
             set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M"]

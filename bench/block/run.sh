@@ -21,13 +21,18 @@ case $corner in
   *) echo "unknown corner $corner (tt ss_hot ss_cold ff_cold; crossings slow_cold fast_hot_low ss_passive_bcs ff_passive_wcs)" >&2; exit 2 ;;
 esac
 
+# merged: the sign-off's leaf netlists; extracted: signoff's own, a device a finger
 case $view in
-  schematic) parts=() ;;
-  extracted) parts=("$root"/build/extracted/{core,cmfb,ref}.spice) ;;
-  *) echo "unknown view $view (schematic extracted)" >&2; exit 2 ;;
+  schematic) parts=(); mark= ;;
+  merged)    parts=("$root"/build/merged/{core,cmfb,ref}.spice)
+             mark="extracted by the project: Magic's parallel fingers merged with m" ;;
+  extracted) parts=("$root"/build/extracted/{core,cmfb,ref}.spice); mark="extracted by Magic" ;;
+  *) echo "unknown view $view (schematic merged extracted)" >&2; exit 2 ;;
 esac
 for n in "${parts[@]}"; do
   [ -f "$n" ] || { echo "no $n: run make pex" >&2; exit 2; }
+  first="* $(basename "$n" .spice), $mark"
+  [ "$(head -n 1 "$n")" = "$first" ] || { echo "$n does not begin with '$first': run make pex" >&2; exit 2; }
 done
 
 dir=$root/build/block/$bench/${corner}_$view
