@@ -24,9 +24,10 @@ cifn ifn vss 0.5p
 .nodeset v(xref.xbias.vcn)=0 v(xref.xbias.vp)={vdd} v(xref.xbias.sd)=0
 .control
 set num_threads=1
-* A failed operating point must not fall back on a transient, which could start the reference
-* and hide the off state: the fallback is cut to 1 ns, so its result stays near zero.
-optran 1 1 1 1n 1n 0
+* ngspice applies gshunt only at the end of gmin stepping, so the first plain iteration is skipped
+* (a direct solution would carry no leakage). A failed operating point must not fall back on a
+* transient, which could start the reference and hide the off state: that fallback is cut to 1 ns.
+optran 0 1 1 1n 1n 0
 set last = "$curplot"
 op
 strcmp same "$last" "$curplot"
