@@ -141,7 +141,8 @@ set bn12 [concat [dummy bias MN1 vss] [lrange $mn2 0 1] [lrange $mn1 0 0] [dev b
     [lrange $mn2 2 3] [dummy bias MN1 vss]]
 set mtrc [dev bias MTRC 2]
 set bnc [concat [dummy bias MN1C vss] [dev bias MNE] [dev bias MNCB] [lrange $mtrc 0 0] \
-    [centroid [dev bias MN1C 4] [dev bias MN2C 4]] [lrange $mtrc 1 1] [dummy bias MN1C vss]]
+    [centroid [dev bias MN1C 4] [dev bias MN2C 4]] [lrange $mtrc 1 1] [dummy bias MN1C vss] \
+    [dev bias MSN] [dev bias MSNC]]
 set bp1 [concat [dummy bias MP1 vdd] [dev bias MPC] [centroid [dev bias MP2 2] [dev bias MP1 2]] \
     [dev bias MPB] [dummy bias MP1 vdd]]
 
@@ -151,10 +152,12 @@ set bp2 [concat [dummy bias MIQ vdd] [lrange $miq 0 0] [dev bias MCM] [lrange $m
     [lrange $miq 2 2] [dev bias MQX] [lrange $miq 3 3] [dummy bias MIQ vdd]]
 set bn3 [concat [dummy bias MB vss] [dev bias MA] [dev bias MSK] [dev bias MB] [dev bias MIL] [dummy bias MB vss]]
 
-# start-up, power-down switches and the pd inverter
-set bns [concat [dev bias MSN] [dev bias MSU] [dev bias MSUS] [dev bias MRES] [dev bias MPDN] \
+# Start-up, power-down switches and the pd inverter. The start-up's NAND stack (MSN, MSNC) sits at
+# the end of bnc, because a series pair needs sd and vss on the same side of its row.
+set bns [concat [dev bias MSU] [dev bias MSUS] [dev bias MRES] [dev bias MPDN] \
     [dev bias MXN] [dev bias MXY] [dev bias MOQ] [dev bias MOC]]
-set bp3 [concat [narrow bias MSP] [dev bias MPDP] [dev bias MXP] [dev bias MXC] [dev bias MXQ] [dev bias MOL]]
+set bp3 [concat [narrow bias MSP] [narrow bias MSPC] [dev bias MPDP] [dev bias MXP] [dev bias MXC] \
+    [dev bias MXQ] [dev bias MOL]]
 
 # resistors upright, the long ones in segments
 set res [concat [res bias R1 [nets bias R1]] [resn bias RE [nets bias RE] 4] [resn bias RZ [nets bias RZ] 2] \
@@ -190,10 +193,12 @@ set xbns [expr {$xbp3 + [rowwidth $bp3] + 1.0}]
 set xres [expr {max($xtu + [rowwidth $tu], $xbns + [rowwidth $bns]) + 1.0}]
 set y3 [tier [expr {$y2 + 0.3}] [list \
     [list sw p $xsw $sw {igm vdd} {vss s3b s2b s1b s0b nb n3 n2 n1 n0}] \
-    [list bnc n $xbnc $bnc {ce2 itrim . . vn vp vcn} {ce n1 n2 ntr vss}] \
+    [list bnc n $xbnc $bnc {ce2 itrim . sdn vn vp vcn} {ce n1 n2 ntr vss sd}] \
     [list bp3 p $xbp3 $bp3 {ce2 vq il . vn vp vcn sd pdb pd} {vdd}] \
     [list bns n $xbns $bns {ce2 re0 y nsu vn vp iq sd pdb pd icm} {vss nsx}]]]
-narrowfix bp3 $xbp3 $y3 $bp3 {ce2 vq il . vn vp vcn sd pdb pd} [lsearch -index 2 $bp3 MSP]
+foreach name {MSP MSPC} {
+    narrowfix bp3 $xbp3 $y3 $bp3 {ce2 vq il . vn vp vcn sd pdb pd} [lsearch -index 2 $bp3 $name]
+}
 set restop {ce2 re0 y nsu ns yz x .}
 set resbot {vss .}
 resjoins res $y3 $res $restop $resbot
@@ -203,6 +208,15 @@ if {$y3 - [rowheight $res $restop $resbot] < $y1} { error "resistors reach below
 foreach net {vn vp} { bridge $net {bnc bp3 bns} }
 bridge vcn {bnc bp3}
 foreach net {sd pdb pd} { bridge $net {bp3 bns} }
+
+# MSNC's drain is on bnc's bottom sd track: metal4 in the gap to bp3 lifts it to the top sd track
+set xsd [expr {([lindex $span(bnc) 1] + [lindex $span(bp3) 0]) / 2}]
+foreach row {bnc bp3} {
+    lappend track($row,sd) $xsd
+    via 3 $xsd [ty $row sd]
+}
+vwire metal4 $xsd [ty bnc sd] [ty bp3 sd] 0.3
+lappend metal4 [list $xsd [ty bnc sd] [ty bp3 sd] sd]
 bridge ce2 {bnc bp3 bns res}
 foreach net {re0 y nsu} { bridge $net {bns res} }
 
@@ -232,9 +246,9 @@ caparray cy $xcy $ycy {bias CYa} [instances bias CY.] 2
 set xtab [expr {$xcy + $wcy + 1.5}]
 captab cy yz $xtab [ty res yz] res,yz
 reserve yz $xtab [ty res yz]
-set xtab [expr {$xcy + $wcy / 2}]
-captab cy vss $xtab [ty bn12 vss] bn12,vss
-reserve vss $xtab [ty bn12 vss]
+set xcyvss [expr {$xcy + $wcy / 2}]
+captab cy vss $xcyvss [ty bn12 vss] bn12,vss
+reserve vss $xcyvss [ty bn12 vss]
 
 # ports at the bottom edge: trim bits and pd
 set x 1.5
@@ -277,7 +291,9 @@ freetrunk vdd [mid tu sw] {tu sw}
 freetrunk vdd [mid tu bp3 bp2] {tu bp3 bp2 rail}
 freetrunk vss [mid ni sw] {rail ni sw}
 freetrunk vss [mid bnc] {rail bnc bn12}
-freetrunk vss [mid bns bn3] {rail bns bn12 bn3}
+# This trunk takes the column of the capacitor's vss tab, because a column of its own beside the
+# tab can leave a Metal4 notch (M4.b).
+freetrunk vss $xcyvss {rail bns bn12 bn3}
 freetrunk vss [mid res] {rail res}
 
 checktracks

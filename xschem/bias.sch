@@ -187,15 +187,34 @@ C {lab_pin.sym} 2620 70 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2580 100 0 0 {name=l92 lab=vn}
 C {lab_pin.sym} 2620 130 0 1 {name=l93 lab=sd}
 C {lab_pin.sym} 2620 100 0 1 {name=l94 lab=vdd}
-T {MSP: weak pull-up of the sense node sd;
-0.02-0.43 uA through MSN once the core runs} 2640 140 0 0 0.2 0.2 {}
+T {MSP: weak pull-up of the sense node sd while
+vn is low; 0.02-0.43 uA once the core runs} 2640 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 100 0 0 {name=MSN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 70 0 1 {name=l95 lab=sd}
+C {lab_pin.sym} 2940 70 0 1 {name=l95 lab=sdn}
 C {lab_pin.sym} 2900 100 0 0 {name=l96 lab=vn}
 C {lab_pin.sym} 2940 130 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 2940 100 0 1 {name=l98 lab=vss}
-T {MSN: senses vn; with the core alive (vn
-0.40-0.53 V) it holds sd within 5 mV of vss} 2960 140 0 0 0.2 0.2 {}
+T {MSN: senses vn (0.41-0.53 V running), the
+foot of the NAND under MSNC} 2960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 360 0 0 {name=MSPC l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 330 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 2580 360 0 0 {name=l356 lab=vcn}
+C {lab_pin.sym} 2620 390 0 1 {name=l357 lab=sd}
+C {lab_pin.sym} 2620 360 0 1 {name=l358 lab=vdd}
+T {MSPC: weak pull-up of sd while vcn is low,
+sized as MSP. At ff_cold vcn sits at 0.64 V
+of 1.32 V and MSPC adds 0.17 uA to MSP's 0.43} 2640 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 360 0 0 {name=MSNC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 330 0 1 {name=l359 lab=sd}
+C {lab_pin.sym} 2900 360 0 0 {name=l360 lab=vcn}
+C {lab_pin.sym} 2940 390 0 1 {name=l361 lab=sdn}
+C {lab_pin.sym} 2940 360 0 1 {name=l362 lab=vss}
+T {MSNC: senses vcn (0.64-0.81 V running) in
+series with MSN, so the start-up lets go only
+with vn and vcn both up. Sized as MSN: sd 8 mV
+against 0.6 uA at ff_cold. sd trips at vcn
+0.23-0.34 V, far above the 0.06 V of a core
+that leakage holds off.} 2960 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 100 0 0 {name=MSU l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3260 70 0 1 {name=l99 lab=vp}
 C {lab_pin.sym} 3220 100 0 0 {name=l100 lab=sd}
