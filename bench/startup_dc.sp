@@ -17,7 +17,7 @@ rif ifp ifn 2k
 cifp ifp vss 0.5p
 cifn ifn vss 0.5p
 * gshunt puts 0.3 nS from every node to ground, the devices' inner nodes included, so a net carries
-* 0.3 nS for each device terminal on it. With the start-up sensing vn alone, this leakage held the
+* about 0.3 nS for each device terminal on it. With the start-up sensing vn alone, this leakage held the
 * reference off at ss_cold.
 .option method=gear reltol=1e-4 gshunt=0.3n
 * the off state: cascodes off, vcn low, vp at vdd, start-up released
@@ -25,8 +25,10 @@ cifn ifn vss 0.5p
 .control
 set num_threads=1
 * ngspice applies gshunt only at the end of gmin stepping, so the first plain iteration is skipped
-* (a direct solution would carry no leakage). A failed operating point must not fall back on a
-* transient, which could start the reference and hide the off state: that fallback is cut to 1 ns.
+* (a direct solution would carry no leakage). Gmin stepping then walks the leakage down from about
+* 1 mS to gshunt, and an off state that survives the walk is the one returned. A failed operating
+* point must not fall back on a transient, which could start the reference and hide the off state:
+* that fallback is cut to 1 ns.
 optran 0 1 1 1n 1n 0
 set last = "$curplot"
 op
