@@ -3,15 +3,19 @@ Design review
 
 The plan was reviewed twice (DR1 to DR9, then cases 1 and 2), the first whole circuit once on the
 schematic (R1 to R6), the layout plan once (L1 to L3), the built specification once (F1 to F6) and
-the plan of the whole macro, power-down and quadrature pair once (M1 to M5). Every finding below has
-the case that failed, its severity, what was done, and the run or test that shows the result.
+the plan of the whole macro, power-down and quadrature pair once (M1 to M5), the drawn macro once
+(G1 to G5) and the plan of its repairs once (P1 to P5). Every finding below has the case that
+failed, its severity, what was done, and the run or test that shows the result.
 
 These runs are named in the table:
 
 - *Sign-off* is ``signoff run signoff/ulu_fold.toml``, with the three leaves core, cmfb and ref
   extracted from their layouts and the wires between them estimated. Rows DR1 to L3 quote the
-  sign-off of the previous release, in which only the core was drawn (cmfb, bias and trim were
-  schematics); rows F1 to M5 quote the sign-off of 2026-12-25 with every leaf drawn.
+  sign-off of the release in which only the core was drawn (cmfb, bias and trim were
+  schematics), and rows F1 to M5 the sign-off of the release with every leaf drawn, on signoff's
+  own extraction (a device a finger). Rows G1 to P5 quote this release's sign-off, on the project's
+  extraction (build/merged, each group of parallel fingers one instance with m), whose figures
+  equal the one-finger netlist's (doc/views_compare.md).
 - *Macro sign-off* is ``signoff run signoff/macro.toml``: the whole macro drawn, with the wires
   between the leaves extracted too.
 - *Core, cmfb and ref sign-offs* are ``signoff run signoff/core.toml``, ``signoff/cmfb.toml`` and
@@ -239,10 +243,9 @@ and a *low* one affects a record or a budget only.
      - After a long power-down at ss_cold the cascoded reference can stay off
      - high
      - vcn goes to vdd in power-down (MXC), with the RE branch opened by MRES so that it draws
-       nothing. The start-up still senses vn, so an off state with the cascodes off remains a DC
-       solution at ss_cold once every node carries 0.3 nS or more of leakage (signoff/pending,
-       ``startup_senses_vn``)
-     - Sign-off ``wake_up`` 0.63 to 1.06 us over the corners after 100 us of power-down (at most 5 us),
+       nothing. The off state that leakage could still hold with the start-up sensing vn alone is
+       G4 below
+     - Sign-off ``wake_up`` 0.62 to 1.05 us over the corners after 100 us of power-down (at most 5 us),
        vcn at vdd during power-down and 0.81 V once awake at ss_cold
    * - M3
      - Drawing ref broke the startup bench and the circuit faults
@@ -267,6 +270,86 @@ and a *low* one affects a record or a budget only.
      - medium
      - Belongs to the quadrature pair, not built yet
      - On signoff/pending as ``m5_iq_balance``
+   * - G1
+     - Every finger of the drawn leaves is simulated as its own instance (692 MOS instances for
+       the leaves' transistors): one whole-mixer run takes 68 s, and CI took 55 min and 269
+       CPU-minutes
+     - high
+     - The project's extraction (``make pex``, layout/merge.tcl) takes signoff's and writes each
+       group of identical parallel fingers as one kit instance with m, the finger's w and l and
+       the junction areas averaged per net (114 instances). signoff/ulu_fold.toml signs off on it
+       through its ``extracted`` keys, and every circuit fault's build (``make merged-ref``) makes it
+       again. core.toml and macro.toml keep signoff's own netlists. Never ng, whose gate
+       capacitance is about 30 % lower
+     - ``make views-compare`` (doc/views_compare.md): gain at code 1000 equal on both netlists to
+       0.0001 dB at every corner, 15 to 20 s a run against 66 to 69 s. tests/merge.test: the
+       known-answer merge of ten fingers facing both ways with a dummy beside them, and the kit's
+       m = 10 against ten fingers (same drain current and Cgg) and ng = 10 (Cgg 29 % low). CI time in P5
+   * - G2
+     - The vdd and vss pins are 1 um rails of Metal3 (2 mA) and the core's vss return hangs on
+       single-via tabs, while the macro can draw about 6.6 mA
+     - high
+     - Not done in this release
+     - On signoff/pending as ``g2_supply_rails``
+   * - G3
+     - Supply ripple reaches the IF common mode amplified, +9.5 dB at 100 MHz
+     - medium
+     - Not done in this release (P2 says which loads carry it)
+     - On signoff/pending as ``g3_if_cm_ripple``
+   * - G4
+     - The start-up senses vn alone: at ss_cold, with 0.3 nS of leakage on every node, the
+       reference has a DC state with its cascodes off and the start-up released
+     - medium
+     - The sense is a NAND of vn and vcn (MSPC beside MSP, MSNC in series with MSN), so the
+       start-up injects while either is low. vcn still goes to vdd in power-down, where vn is
+       held low, so a wake-up is always injected. The start-up fault is planted again on MSNC
+     - Schematic sign-off ``startup_dc_shunt`` (bench/startup_dc.sp: gshunt 0.3 nS, operating point
+       from the off state): 6.43 uA at ss_cold, where the vn-only sense gave 0.0076 uA with vcn at
+       0.06 V; 8.94 to 11.27 uA at the other corners. Sign-off ``startup`` 6.42 to 11.26 uA, fault
+       ``bias_startup_never_lets_go`` (MSNC's gate on its own source) fails it at every corner
+   * - G5
+     - The production trim is hard to read as a procedure: trim/trim.tcl was 895 lines
+     - low
+     - trim/trim.tcl holds the procedure that a tester runs (the measurement, the search, the
+       hold and the printed figures, 118 lines); deck writing, header handling, views and the hold
+       and sweep pages are in trim/runs.tcl
+     - tests/trim.test passes, its view tests moved to the merged default; the sign-off's codes
+       are unchanged (1000, 1010, 1010, 0101)
+   * - P1
+     - Sensing vcn or n1 alone breaks a row: vcn starts at vdd after power-down, and n1 is too
+       low at ss_cold to release the start-up
+     - high
+     - The two-input sense of G4: vn is held low in power-down, so the start-up injects at every
+       wake-up, and it lets go once both vn and vcn are up
+     - Sign-off ``wake_up`` 1.05 us at ss_cold and 0.62 us at ff_cold, with vcn at vdd in
+       power-down and 0.81 and 0.64 V once awake (``pd`` prints vcn_pd_v and vcn_on_v)
+   * - P2
+     - The IF loads are not the supply ripple's path to the IF common mode; the gm loads are
+     - medium
+     - Not done in this release
+     - On signoff/pending as ``g3_if_cm_ripple``
+   * - P3
+     - The current budget of G2 was taken at code 0101, not 1111, and left out the core's vss
+       return through the decoupling plate's tabs
+     - high
+     - Not done in this release
+     - On signoff/pending as ``g2_supply_rails``
+   * - P4
+     - The make targets would stay on signoff's one-finger netlists while the sign-off runs the
+       merged ones, and a merged netlist with Magic's first line would be mislabelled
+     - medium
+     - Each netlist names itself in its first line (``* core, extracted by the project: ...``), the
+       trim and the records check it, and trim, hold, mc, model-check, lo-drive, psrr and
+       wake-gain take the merged leaves by default; lo-drive and psrr keep the whole extracted
+       macro of macro.toml as their first view
+     - ``make trim CORNER=tt`` prints code 1000 and 9.938 dB, as the sign-off's trim does; the
+       hold pages, model records, the 30-seed record, lo-drive and psrr were run again and name
+       their netlists; tests/trim.test 6.9 to 6.13 refuse a mislabelled leaf
+   * - P5
+     - The CPU budget left out the fault reruns and the builds
+     - medium
+     - .ci/run prints the user and system time of the whole ``make test``
+     - CI_FIGURES
 
 Static paths in power-down
 --------------------------

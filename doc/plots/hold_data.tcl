@@ -34,7 +34,7 @@ file mkdir $datadir
 foreach page [lrange $argv 1 end] {
     lassign [hold_table $page] corner seed rows
     set fh [open [file join $datadir hold_$corner.dat] w]
-    puts $fh "# vdd gain_db at -40 27 85 C, code held after trim, seed $seed, extracted core"
+    puts $fh "# vdd gain_db at -40 27 85 C, code held after trim, seed $seed, extracted leaves (build/merged)"
     foreach vdd {1.08 1.20 1.32} i {0 1 2} {
         puts $fh "$vdd [lmap t {-40 27 85} {lindex [dict get $rows $t] $i}]"
     }

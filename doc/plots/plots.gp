@@ -6,7 +6,7 @@ corners = "tt ss_hot ss_cold ff_cold"
 
 # Gain against trim code
 set output out."/gain_vs_code.png"
-set title "Gain against trim code, -30 dBm (lines: model; points: extracted core)"
+set title "Gain against trim code, -30 dBm (lines: model; points: extracted leaves)"
 set xlabel "trim code"
 set ylabel "gain (dB)"
 set xrange [-0.5:15.5]
@@ -27,7 +27,7 @@ plot for [i=1:4] data."/compression.dat" using 1:(column(i+1)) with lines lw 2 l
 
 # Gain after trim against supply and temperature, from the hold runs
 set output out."/gain_after_trim.png"
-set title "Gain after trim against supply (extracted core)"
+set title "Gain after trim against supply (extracted leaves)"
 set xlabel "supply (V)"
 set ylabel "gain (dB)"
 set xrange [1.06:1.34]

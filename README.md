@@ -64,7 +64,7 @@ build/layout/ulu_fold.lef with the 13 pins, their direction and use (ANALOG on R
 |---|---|---|---|
 | core | layout/core.tcl | 53,862 | `signoff run signoff/core.toml` |
 | cmfb | layout/cmfb.tcl | 2,893 | `signoff run signoff/cmfb.toml` |
-| ref | layout/ref.tcl | 19,149 | `signoff run signoff/ref.toml` |
+| ref | layout/ref.tcl | 19,870 | `signoff run signoff/ref.toml` |
 | ulu_fold (top) | layout/ulu_fold.tcl | 87,927 | `signoff run signoff/macro.toml` (with the LEF) |
 
 Each configuration ends with zero DRC errors and an LVS match. In every leaf the matched devices sit
@@ -84,9 +84,11 @@ The core alone, with the pair on the symmetry axis, Cc beside it and each quad h
 ## Results
 
 Figures from 2026-12-25, each with its view. *Leaves* is `signoff run signoff/ulu_fold.toml`: core,
-cmfb and ref extracted from their layouts by Magic (capacitance), with the wires between them
-estimated in spice/ulu_fold.spice; the trim prints `# core extracted, cmfb extracted, ref
-extracted`. *Macro* is `signoff run signoff/macro.toml`: the whole drawn macro extracted, wires and
+cmfb and ref extracted from their layouts by Magic (capacitance) and merged by the project (each
+group of parallel fingers one kit instance with m, build/merged), with the wires between them
+estimated in spice/ulu_fold.spice; the trim prints `# core merged, cmfb merged, ref merged`.
+`make views-compare` gives the same gain at code 1000 on signoff's one-finger netlists to 0.0001 dB
+at every corner (doc/views_compare.md). *Macro* is `signoff run signoff/macro.toml`: the whole drawn macro extracted, wires and
 decoupling included. *Core*, *cmfb* and *ref* are `signoff run signoff/core.toml`, `cmfb.toml` and
 `ref.toml`, each with its own leaf extracted and the other blocks as schematics. *Schematic* is
 `signoff run signoff/schematic.toml` (device probes, and loops cut by the bench in a copy of a
@@ -115,12 +117,14 @@ block). Corners: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V, rppd and cmim wcs), ss_
 | startup_drawn (ref sign-off) | >= 5 uA | ref | 10.24 | 11.26 | 6.42 | 8.93 |
 | standby (own row, 20 us after pd rises) | <= 1 uA | leaves | 0.060 | 0.096 | 0.008 | 0.071 |
 | ramp_off (own row, ramp with pd high) | <= 1 uA | leaves | 0.056 | 0.092 | 0.003 | 0.065 |
-| wake_up (own row, after 100 us of pd) | <= 5 us | leaves | 0.73 | 0.84 | 1.06 | 0.63 |
+| wake_up (own row, after 100 us of pd) | <= 5 us | leaves | 0.72 | 0.83 | 1.05 | 0.62 |
+| vcn in power-down and awake (pd bench, V) | | leaves | 1.20, 0.69 | 1.08, 0.74 | 1.08, 0.81 | 1.32, 0.64 |
 | ramp_start (own row, ramp against wake-up) | <= 1 % | leaves | 0.00 | 0.00 | 0.00 | 0.00 |
 | model_gain (model against transistors) | <= 1 dB | leaves | 0.03 | 0.37 | 0.07 | 0.08 |
 | nf_dsb (stretch, estimate from .noise) | <= 14 dB | leaves | 13.17 (estimate) | | | |
 | band_flatness (stretch) | <= 2 dB | leaves | 0.55 | | | |
 | gain_before_trim (reported, code 1000) | | leaves | 9.94 | 9.55 | 9.55 | 10.95 |
+| startup_dc_shunt (own row, 0.3 nS a node, from the off state) | >= 5 uA | schematic | 10.25 | 11.27 | 6.43 | 8.94 |
 | margin_saturation (own row, sinks and pair) | >= 0 mV | schematic | 134.7 | 68.3 | 54.6 | 154.7 |
 | lub_worst_um, wide_space_worst_um (own rows) | <= 20 um, >= 0 | macro layout | 7.25, 0.07 | | | |
 | area (reported) | | layout | 87,927 um2 (macro), 53,862 um2 (core) | | | |
@@ -131,10 +135,13 @@ were close; its power at tt is the same 4.48 mW. With cmfb and ref drawn the CMF
 at ff_cold, the lowest, is 68.9 degrees. The device rows of signoff/schematic.toml give a least
 sink and pair margin of 134.7 mV at tt and 54.6 mV at ss_cold, and an IF-load margin of 32.1 mV at
 ss_hot with the -20 dBm IF peaks. Every operating point converges in DC: the margins, mixer and
-cmfb benches start from a .nodeset at the ss_cold working point (design review F1). `make
-crossings` runs each block's shortest bench at the crossings of the ranges (doc/crossings.md, from
-the previous release). The records outside CI are doc/mc_tt.md (30 mismatch seeds through the
-production trim), doc/lo_drive.md (LO drive from -3 to +3 dBm) and doc/supply_rejection.md.
+cmfb benches start from a .nodeset at the ss_cold working point (design review F1). The
+reference's start-up injects while vn or vcn is low, so the off state that 0.3 nS of leakage on
+every node held at ss_cold with a vn-only sense is gone (startup_dc_shunt, 0.0076 uA on the old
+sense). `make crossings` runs each block's shortest bench at the crossings of the ranges
+(doc/crossings.md). The records outside CI are doc/mc_tt.md (30 mismatch seeds through the
+production trim), doc/lo_drive.md (LO drive from -3 to +3 dBm), doc/supply_rejection.md,
+doc/views_compare.md, the hold pages doc/trim_hold_*.md and doc/model_records.md.
 
 `signoff/pending` lists the project's own budgets that are not met, each with its best figure, and
 what is not built yet (the quadrature pair). The design review, with the run that shows each
@@ -152,10 +159,12 @@ Other targets: `make trim CORNER=tt SEED=0` and `make hold CORNER=tt SEED=0` (th
 below), `make sweep CORNER=tt` (gain at every code, schematic), `make crossings`, `make op`,
 `make block B=gm_split CORNER=tt` (a block bench of `bench/block/`), `make lay` (draws core, cmfb,
 ref and the top ulu_fold into build/layout/, with the top's LEF), `make lvs` (signoff's DRC and LVS
-of each leaf), `make pex` (the leaves' extracted netlists in build/extracted/), `make views` (what
+of each leaf), `make pex` (each leaf's extraction by signoff in build/extracted/, a device a finger,
+and the project's in build/merged/, which the sign-off simulates), `make views-compare`, `make views` (what
 an integrator takes, gathered in build/views/), `make rules` and `make layout-png`. The records
 `make mc`, `make lo-drive` and `make psrr` run outside CI and write their pages in doc/.
-CI is `.ci/run`: it installs what is missing, runs `make test` and prints each bench's run time.
+CI is `.ci/run`: it installs what is missing, runs `make test` and prints the CPU time of all it
+ran and each bench's run time.
 A clean-clone run took 3375 s on 8 cores, over the project's 30 minutes (signoff/pending,
 `ci_time_30min`).
 

@@ -43,7 +43,7 @@ Coordinates are in um from the lower-left corner of the macro (`make lay`, build
 | pin | edge | layer | place |
 |---|---|---|---|
 | rfp, rfn | left | Metal5 | y 249.29, 223.59 |
-| lop, lon | bottom | TopMetal1 | x 239.57, 235.57 |
+| lop, lon | bottom | TopMetal1 | x 248.27, 244.27 |
 | ifp, ifn | right | Metal3 | y 330.82, 330.02 |
 | trim3, trim2, trim1, trim0, pd | bottom | Metal4 | x 2.80, 3.80, 4.80, 5.80, 6.80 |
 | vdd | top | Metal3 | the whole top edge, 1 um deep |
@@ -58,10 +58,11 @@ tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V) and ff_cold (-4
 slow and fast also move rppd and cmim to their worst and best cases. Typ is tt.
 
 The view says where a figure comes from. *Leaves* means the three drawn leaves (core, cmfb and ref)
-extracted from their layouts by Magic, with the wires between them estimated. *Macro* means the
-whole drawn macro extracted, the wires between the leaves and the decoupling included. *Core* means
-the core alone extracted, with cmfb, bias and trim as schematics (the previous release's view).
-*Schematic* is the xschem netlists, and *model* the real-number model with parameters fitted on
+extracted from their layouts by Magic, with each group of parallel fingers merged into one kit
+instance with m (the project's extraction, build/merged, which gives the same gain as Magic's
+one-finger netlist to 0.0001 dB, doc/views_compare.md), and the wires between them estimated.
+*Macro* means the whole drawn macro extracted by Magic, a device a finger, the wires between the
+leaves and the decoupling included. *Schematic* is the xschem netlists, and *model* the real-number model with parameters fitted on
 extracted runs at the same corner. The runs, all of 2026-12-25, are:
 
 - S: `signoff run signoff/ulu_fold.toml` (leaves).
@@ -71,8 +72,8 @@ extracted runs at the same corner. The runs, all of 2026-12-25, are:
 - Q: `signoff run signoff/schematic.toml` (schematic; loops cut by the bench in a copy of a block).
 - T: `make mc` (leaves), doc/mc_tt.md; L: `make lo-drive` (macro), doc/lo_drive.md; P: `make psrr`
   (macro), doc/supply_rejection.md.
-- H: `make hold CORNER=tt|ss|ff` (ss with mismatch seed 7), doc/trim_hold_*.md, and M: `make -j4
-  model-records`, doc/model_records.md, both run on the previous release's view (core).
+- H: `make hold CORNER=tt|ss|ff` (leaves; ss with mismatch seed 7), doc/trim_hold_*.md, and M:
+  `make -j4 model-records` (model, fitted on the leaves), doc/model_records.md.
 
 | parameter | limit | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
@@ -81,23 +82,23 @@ extracted runs at the same corner. The runs, all of 2026-12-25, are:
 | Gain after trim, 27 C and 1.2 V | 9.5 to 10.5 | 9.94 | 9.94 | 10.06 | dB | leaves | S (trim) |
 | Gain after trim, at the corner | 8 to 12 | 9.23 | 9.94 | 9.94 | dB | leaves | S (trim) |
 | Gain after trim, 6 mismatch samples at tt | 9.5 to 10.5 | 9.91 |  | 10.11 | dB | leaves | S (trim) |
-| Gain after trim, 30 mismatch seeds at tt (typ: mean) | 9.5 to 10.5 | 9.88 | 10.00 | 10.10 | dB | leaves | T |
-| Gain before trim, 30 mismatch seeds at tt (typ: mean) |  | 9.57 | 9.93 | 10.20 | dB | leaves | T |
-| Gain after trim, 1.08 to 1.32 V, -40 to 85 C | 8 to 12 | 8.96 | 9.95 | 10.64 | dB | core | H |
+| Gain after trim, 30 mismatch seeds at tt (typ: mean) | 9.5 to 10.5 | 9.87 | 9.99 | 10.15 | dB | leaves | T |
+| Gain before trim, 30 mismatch seeds at tt (typ: mean) |  | 9.52 | 9.91 | 10.25 | dB | leaves | T |
+| Gain after trim, 1.08 to 1.32 V, -40 to 85 C | 8 to 12 | 8.94 | 9.94 | 10.64 | dB | leaves | H |
 | Gain step between adjacent codes |  | 0.20 |  | 0.44 | dB | model | M |
 | Gain change from -30 to -20 dBm | >= -1 | -0.23 | -0.18 | -0.17 | dB | leaves | S (trim) |
-| Input 1 dB compression point |  | -14.35 | -13.06 | -13.06 | dBm | model | M |
+| Input 1 dB compression point |  | -14.34 | -13.09 | -13.03 | dBm | model | M |
 | IIP3, tones at 5.80 and 5.82 GHz | >= -8 |  | -3.15 |  | dBm | leaves | S (iip3) |
 | Gain flatness, 5.15 to 5.85 GHz, LO tracking | <= 2 (goal) |  | 0.55 |  | dB | leaves | S (band) |
 | DSB noise figure, estimate from .noise | <= 14 (goal) |  | 13.17 |  | dB | leaves | S (nf) |
 | Gain change over LO drive -3 to +3 dBm, from 0 dBm |  | -0.44 |  | +0.08 | dB | macro | L |
 | Supply power after trim | <= 4.6 at tt |  | 4.48 |  | mW | leaves | S (trim) |
 | Supply power at the default code | <= 4.6 at tt |  | 4.48 |  | mW | macro | X (mixer) |
-| Supply power after trim, 30 mismatch seeds at tt (typ: mean) |  | 4.45 | 4.54 | 4.67 | mW | leaves | T |
-| Supply power, 1.08 to 1.32 V, -40 to 85 C |  | 3.04 | 4.49 | 6.51 | mW | core | H |
+| Supply power after trim, 30 mismatch seeds at tt (typ: mean) |  | 4.41 | 4.51 | 4.68 | mW | leaves | T |
+| Supply power, 1.08 to 1.32 V, -40 to 85 C |  | 3.03 | 4.48 | 6.50 | mW | leaves | H |
 | Supply current in power-down, 20 us after pd rises | <= 1 | 0.008 | 0.060 | 0.096 | uA | leaves | S (pd) |
 | Supply current in power-down at ff, 85 C, 1.32 V |  |  | 1.77 |  | uA | schematic | S (pd, `--at temp=85`) |
-| Wake-up from pd falling, after 100 us of power-down | <= 5 | 0.63 | 0.73 | 1.06 | us | leaves | S (pd) |
+| Wake-up from pd falling, after 100 us of power-down | <= 5 | 0.62 | 0.72 | 1.05 | us | leaves | S (pd) |
 | IF common-mode loop phase margin | >= 55 | 68.9 | 79.3 | 84.0 | deg | leaves | S (cmfb) |
 | IF common-mode loop gain | >= 20 | 37.2 | 39.9 | 42.2 | dB | leaves | S (cmfb) |
 | IF common-mode error | <= 20 | 5.2 | 7.6 | 7.7 | mV | leaves | S (cmfb) |
@@ -109,12 +110,10 @@ extracted runs at the same corner. The runs, all of 2026-12-25, are:
 | Model gain against the extracted transistors | <= 1 | 0.03 | 0.03 | 0.37 | dB | model | S (model) |
 
 The trimmed gain holds its window on every corner, on all six sign-off mismatch samples and on the
-30 seeds of the production record. Three of those 30 seeds draw 4.62 to 4.67 mW after trim, over
+30 seeds of the production record. Two of those 30 seeds draw 4.65 and 4.68 mW after trim, over
 the 4.6 mW that the power limit sets for a typical part without mismatch, so the power margin is
-thin; the sign-off figure at tt is the part without mismatch. The gain after trim over supply and
-temperature and the model's records were run on the previous release's view, with only the core
-drawn, and have not been run again on the drawn leaves. Supply power rises with temperature, as
-the reference current does, and the 4.6 mW limit binds at tt only.
+thin; the sign-off figure at tt is the part without mismatch. Supply power rises with temperature,
+as the reference current does, and the 4.6 mW limit binds at tt only.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis. The nf bench holds
 the quad in each LO phase, with the gates 0.3 V either side of their bias, and runs .noise at
@@ -139,7 +138,10 @@ vdd, the reference's outputs are clamped off, and the RF and LO pins keep their 
 resistors, which carry no current. When pd falls the reference starts from its own start-up and
 the supply current and IF common mode settle within 1% and 10 mV in 0.63 to 1.06 us (run S,
 RF and LO off). A supply ramp with pd high leaves the macro off (0.092 uA at most), and a ramp
-with pd low lands on the same operating point as a wake-up. pd drives only gates, and each
+with pd low lands on the same operating point as a wake-up. The start-up injects while either of
+the reference's vn and vcn is low, so it cannot be held off by leakage: with 0.3 nS from every node
+to ground it still finds the running state from the off state at every corner (6.43 uA at ss_cold,
+schematic, run Q). pd drives only gates, and each
 switch's leakage is in the nA range while the macro runs. With RF and LO on through the release, the gain at code 1000 is 9.93 dB over the windows
 0.99 to 1.00 us and 1.00 to 1.01 us after pd falls, against 9.94 dB for a part that never slept
 (`make wake-gain CORNER=tt`, leaves, tt only).
@@ -160,7 +162,7 @@ trim pins (the macro has no memory of its own). The procedure is the same one th
 4. Write the code to the part's trim register or fuses.
 
 This takes five measurements at most. On the simulated parts the code was 1000 at tt, 1010 at ss
-(with and without mismatch) and 0101 at ff, and every one of them held the gain within 8.96 to
+(with and without mismatch) and 0101 at ff, and every one of them held the gain within 8.94 to
 10.64 dB over the whole supply and temperature range (run H).
 
 ![gain after trim against supply and temperature](plots/gain_after_trim.png)
@@ -207,7 +209,7 @@ at tt), which meets the 8 dB floor but not the 9.5 to 10.5 dB window of a trimme
 `model/ulu_fold.sv` gives the IF amplitude for a trim code, an RF level and a supply. The gain
 follows the transconductor current as (12 + code) to the power p, moves with the supply by a slope
 in dB per volt, and compresses with a third-order term. Its parameters are fitted at each corner on
-extracted runs at codes 0001 and 0111, and it is compared with the extracted core at codes 0000,
+extracted runs at codes 0001 and 0111, and it is compared with the extracted leaves at codes 0000,
 1000, 1111 and the trimmed code (row model_gain). The largest error is at code 1111 at ss_hot, where
 the transistors gain 0.37 dB less than the law because the sinks run short of headroom at
 1.08 V and 85 C.
@@ -219,7 +221,7 @@ with zero DRC errors and an LVS match on every leaf and on the top (runs S, X, C
 sign-off). ref sits on the bottom edge with the core above it and cmfb to the core's right. RF
 enters on the left, the IF leaves on the right, and the LO, trim and pd pins are on the bottom edge.
 vdd and vss are Metal3 rails along the top and bottom edges. Twenty-two cmim units of 27 um a side
-(24.15 pF) fill the area over ref and right of the core. The core is 53,862 um2, ref 19,149 um2 and
+(24.15 pF) fill the area over ref and right of the core. The core is 53,862 um2, ref 19,870 um2 and
 cmfb 2,893 um2. The LEF is build/layout/ulu_fold.lef, and `make views` gathers the GDS, LEF, LVS
 netlist, extracted netlist, model, symbol and this datasheet in build/views/.
 

@@ -176,5 +176,27 @@ in the simulated netlist (775 devices against 187 instances in the schematics), 
 whole-mixer run takes 88 s alone at tt against 44 s with only the core drawn. The clean-clone CI
 took 3375 s alone on an idle machine, with the ulu_fold sign-off at 3321 s. The configurations were set to run three at a
 time, and the ramp with pd high became a short bench of its own so that the pd fault reruns only
-that. CI is still over its 30 minutes; a project extraction that merges the parallel fingers back
-into multi-finger devices is the fix not yet made (signoff/pending, `ci_time_30min`).
+that. The fix is the project's extraction (`make pex`, layout/merge.tcl), which writes each group of
+identical parallel fingers as one kit instance with m: 114 instances in place of 692, 15 to 20 s a
+mixer run against 66 to 69 s, and the same gain to 0.0001 dB at every corner
+(doc/views_compare.md). Merging into one multi-finger instance with ng would have been wrong, since
+the kit gives such an instance about 30 % less gate capacitance (tests/merge.test, merge-4.1).
+
+## 23. The leakage check found no off state because ngspice dropped the shunt (startup_dc bench)
+The first start-up DC check, with `.option gshunt=0.3n` and a .nodeset at the off state, gave the
+reference running at ss_cold on the old vn-only sense, where the off state was known to exist. A
+small test circuit showed the cause: ngspice adds gshunt only at the end of gmin stepping, so an
+operating point that converges directly carries no leakage at all. The bench now skips the first
+plain iteration (`optran 0 1 1 1n 1n 0`, which also cuts the transient fallback to 1 ns so that a
+failed solve cannot start the reference), and the old circuit then reads 0.0076 uA at ss_cold with
+vcn at 0.06 V (schematic). With 0.3 nS resistors on the bias and trim nets alone the old circuit had
+no off state, because gshunt also loads every device's inner nodes.
+
+## 24. The start-up's series pair did not fit its row (ref layout)
+The two-input sense puts MSNC in series with MSN, with sd on top and vss below. The row scheme
+of layout/ref.tcl draws each device between a top and a bottom channel, and the bns row could take
+no more tracks without making ref taller than the 0.3 um the top leaves. The pair went to the end
+of the bnc row, with sd on a new bottom track joined to bp3's sd track by a Metal4 jog. Moving the
+rows then put a vss trunk 0.47 um from the capacitor's own vss tab (M4.b), and that trunk now takes
+the tab's column. ref is 8.7 um wider (19,870 um2) and the macro's outline is unchanged.
+
