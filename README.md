@@ -200,12 +200,12 @@ The call for the example above printed (merged leaves, 2026-12-25):
 
     code = 10
     range_end = 0
-    gain_before_db = 9.594
-    gain_trimmed_db = 10.108
-    gain_db = 10.108
-    gain_20_db = 9.922
-    gain_change_db = -0.187
-    power_mw = 4.233
+    gain_before_db = 9.558
+    gain_trimmed_db = 10.072
+    gain_db = 10.072
+    gain_20_db = 9.887
+    gain_change_db = -0.185
+    power_mw = 4.217
     search_temp_c = 27.00
     search_vdd_v = 1.2000
     hold_temp_c = 27.00

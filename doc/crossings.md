@@ -6,37 +6,37 @@ ff_passive_wcs (ff MOS, rppd and cmim wcs, 27 C, 1.32 V). Code 1000 (mixer), 100
 
 | crossing | block | bench | figure | value | verdict |
 |---|---|---|---|---|---|
-| slow_cold | core | margins | margin_mv | 57.462 | met min 50 |
-| slow_cold | core | mixer | gain_db | 9.716 | met min 0 |
-| slow_cold | core | mixer | power_mw | 3.313 | reported  |
-| slow_cold | cmfb | cmfb | pm_deg | 88.517 | met min 55 |
-| slow_cold | cmfb | cmfb | t0_db | 39.827 | met min 20 |
-| slow_cold | cmfb | cmfb | cm_err_mv | 5.401 | met max 20 |
-| slow_cold | bias | startup | iref_ua | 7.471 | met min 5 |
-| slow_cold | trim | trim_codes | max_step_db | 0.436 | met max 0.45 |
-| fast_hot_low | core | margins | margin_mv | 111.179 | met min 50 |
-| fast_hot_low | core | mixer | gain_db | 9.770 | met min 0 |
-| fast_hot_low | core | mixer | power_mw | 4.837 | reported  |
-| fast_hot_low | cmfb | cmfb | pm_deg | 86.431 | met min 55 |
-| fast_hot_low | cmfb | cmfb | t0_db | 36.967 | met min 20 |
-| fast_hot_low | cmfb | cmfb | cm_err_mv | 9.004 | met max 20 |
-| fast_hot_low | bias | startup | iref_ua | 12.614 | met min 5 |
+| slow_cold | core | margins | margin_mv | 57.464 | met min 50 |
+| slow_cold | core | mixer | gain_db | 9.712 | met min 0 |
+| slow_cold | core | mixer | power_mw | 3.312 | reported  |
+| slow_cold | cmfb | cmfb | pm_deg | 88.273 | met min 55 |
+| slow_cold | cmfb | cmfb | t0_db | 39.874 | met min 20 |
+| slow_cold | cmfb | cmfb | cm_err_mv | 5.409 | met max 20 |
+| slow_cold | bias | startup | iref_ua | 7.449 | met min 5 |
+| slow_cold | trim | trim_codes | max_step_db | 0.437 | met max 0.45 |
+| fast_hot_low | core | margins | margin_mv | 111.015 | met min 50 |
+| fast_hot_low | core | mixer | gain_db | 9.765 | met min 0 |
+| fast_hot_low | core | mixer | power_mw | 4.838 | reported  |
+| fast_hot_low | cmfb | cmfb | pm_deg | 86.210 | met min 55 |
+| fast_hot_low | cmfb | cmfb | t0_db | 36.977 | met min 20 |
+| fast_hot_low | cmfb | cmfb | cm_err_mv | 8.933 | met max 20 |
+| fast_hot_low | bias | startup | iref_ua | 12.780 | met min 5 |
 | fast_hot_low | trim | trim_codes | max_step_db | 0.436 | met max 0.45 |
-| ss_passive_bcs | core | margins | margin_mv | 67.547 | met min 50 |
-| ss_passive_bcs | core | mixer | gain_db | 11.266 | met min 0 |
-| ss_passive_bcs | core | mixer | power_mw | 4.744 | reported  |
-| ss_passive_bcs | cmfb | cmfb | pm_deg | 86.105 | met min 55 |
-| ss_passive_bcs | cmfb | cmfb | t0_db | 37.579 | met min 20 |
-| ss_passive_bcs | cmfb | cmfb | cm_err_mv | 6.810 | met max 20 |
-| ss_passive_bcs | bias | startup | iref_ua | 12.043 | met min 5 |
+| ss_passive_bcs | core | margins | margin_mv | 67.557 | met min 50 |
+| ss_passive_bcs | core | mixer | gain_db | 11.264 | met min 0 |
+| ss_passive_bcs | core | mixer | power_mw | 4.743 | reported  |
+| ss_passive_bcs | cmfb | cmfb | pm_deg | 85.807 | met min 55 |
+| ss_passive_bcs | cmfb | cmfb | t0_db | 37.644 | met min 20 |
+| ss_passive_bcs | cmfb | cmfb | cm_err_mv | 6.825 | met max 20 |
+| ss_passive_bcs | bias | startup | iref_ua | 12.018 | met min 5 |
 | ss_passive_bcs | trim | trim_codes | max_step_db | 0.437 | met max 0.45 |
-| ff_passive_wcs | core | margins | margin_mv | 164.595 | met min 50 |
-| ff_passive_wcs | core | mixer | gain_db | 8.925 | met min 0 |
+| ff_passive_wcs | core | margins | margin_mv | 164.478 | met min 50 |
+| ff_passive_wcs | core | mixer | gain_db | 8.922 | met min 0 |
 | ff_passive_wcs | core | mixer | power_mw | 4.345 | reported  |
-| ff_passive_wcs | cmfb | cmfb | pm_deg | 78.029 | met min 55 |
-| ff_passive_wcs | cmfb | cmfb | t0_db | 41.454 | met min 20 |
-| ff_passive_wcs | cmfb | cmfb | cm_err_mv | 8.446 | met max 20 |
-| ff_passive_wcs | bias | startup | iref_ua | 8.636 | met min 5 |
+| ff_passive_wcs | cmfb | cmfb | pm_deg | 77.927 | met min 55 |
+| ff_passive_wcs | cmfb | cmfb | t0_db | 41.470 | met min 20 |
+| ff_passive_wcs | cmfb | cmfb | cm_err_mv | 8.437 | met max 20 |
+| ff_passive_wcs | bias | startup | iref_ua | 8.825 | met min 5 |
 | ff_passive_wcs | trim | trim_codes | max_step_db | 0.437 | met max 0.45 |
 
 0 misses
