@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Print the run time of each sign-off bench at each corner, and of each ngspice run inside a
-command bench (trim), from the run folders that `signoff run` leaves in build/signoff/NAME/spec.
+command bench (trim), from the run folders that `signoff run` leaves in build/signoff/NAME/spec,
+for each configuration NAME given.
 
 signoff's report.json gives one time per check, not per bench, so the time of a run is read from its
 files: from the deck written just before ngspice starts (run.sp, or deck.sp in a trim run folder;
@@ -35,14 +36,13 @@ def span(folder, start_name, end_names):
 
 
 def main():
-    if len(sys.argv) != 2:
-        fail("usage: bench_times.py build/signoff")
+    if len(sys.argv) < 3:
+        fail("usage: bench_times.py build/signoff CONFIG...")
     top = sys.argv[1]
     if not os.path.isdir(top):
         fail(f"{top} is missing: sign-off has not run")
-    configs = sorted(d for d in os.listdir(top) if os.path.isdir(os.path.join(top, d)))
-    if not configs:
-        fail(f"no configuration was run under {top}")
+    # only the configurations' own runs: signoff extract leaves folders of its own there
+    configs = sorted(sys.argv[2:])
     for name in configs:
         report = os.path.join(top, name, "report.json")
         try:

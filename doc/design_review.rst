@@ -238,7 +238,7 @@ and a *low* one affects a record or a budget only.
        take the IF pins to vdd. The start-up source is opened by MSUS. Every static path in
        power-down is listed below with its current at ff, 85 C, 1.32 V
      - Sign-off ``standby`` 0.008 to 0.096 uA over the corners (at most 1 uA); 1.77 uA at ff, 85 C,
-       1.32 V (schematic, recorded); fault ``pd_re_switch_on`` fails ``ramp_off``
+       1.32 V (leaves, recorded); fault ``pd_re_switch_on`` fails ``ramp_off``
    * - M2
      - After a long power-down at ss_cold the cascoded reference can stay off
      - high
@@ -357,9 +357,10 @@ Static paths in power-down
 Every block's static paths while the macro runs, what holds each off with pd high, and what each
 block still draws from vdd at ff, 85 C and 1.32 V, where leakage is largest. The currents are the
 drain currents of each block's devices on vdd, from an operating point of the pd bench's deck with
-pd high on the schematic at that corner. Their sum, 1.77 uA, equals that deck's supply current, and
-the transient of ``signoff sim signoff/ulu_fold.toml pd --corner ff_cold --at temp=85 --schematic``
-gives the same 1.77 uA 20 us after pd rises.
+pd high on the schematic at that corner, before the start-up's vcn sense (MSPC and MSNC, both off in
+power-down) was added. Their sum, 1.77 uA, equalled that deck's supply current. With the two-input
+start-up, ``signoff sim signoff/ulu_fold.toml pd --corner ff_cold --at temp=85`` on the extracted
+leaves gives 1.77 uA 20 us after pd rises.
 
 .. list-table::
    :header-rows: 1

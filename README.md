@@ -102,7 +102,7 @@ block). Corners: tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V, rppd and cmim wcs), ss_
 | gain_extracted (core sign-off, code 1000) | >= 8 | core | 9.95 | 9.30 | 8.74 | 10.38 |
 | gain_trimmed (27 C, 1.2 V; code) | 9.5 to 10.5 | leaves | 9.94 (1000) | 10.06 (1010) | 10.06 (1010) | 10.05 (0101) |
 | gain_after_trim (corner's vdd, temp) | 8 to 12 | leaves | 9.94 | 9.71 | 9.23 | 9.47 |
-| gain_trimmed_mismatch, 6 samples | 9.5 to 10.5 | leaves | 9.91 to 10.11 | | | |
+| gain_trimmed_mismatch, 6 samples | 9.5 to 10.5 | leaves | 9.90 to 10.12 | | | |
 | compression (-20 vs -30 dBm) | >= -1 | leaves | -0.18 | -0.22 | -0.23 | -0.17 |
 | iip3 | >= -8 dBm | leaves | -3.15 | | | |
 | cmfb_phase_margin (worst LO state) | >= 55 deg | leaves | 79.3 | 84.0 | 83.3 | 68.9 |

@@ -81,7 +81,7 @@ extracted runs at the same corner. The runs, all of 2026-12-25, are:
 | Gain at the default code 1000 | >= 8 | 8.71 | 9.92 | 10.34 | dB | macro | X (mixer) |
 | Gain after trim, 27 C and 1.2 V | 9.5 to 10.5 | 9.94 | 9.94 | 10.06 | dB | leaves | S (trim) |
 | Gain after trim, at the corner | 8 to 12 | 9.23 | 9.94 | 9.94 | dB | leaves | S (trim) |
-| Gain after trim, 6 mismatch samples at tt | 9.5 to 10.5 | 9.91 |  | 10.11 | dB | leaves | S (trim) |
+| Gain after trim, 6 mismatch samples at tt | 9.5 to 10.5 | 9.90 |  | 10.12 | dB | leaves | S (trim) |
 | Gain after trim, 30 mismatch seeds at tt (typ: mean) | 9.5 to 10.5 | 9.87 | 9.99 | 10.15 | dB | leaves | T |
 | Gain before trim, 30 mismatch seeds at tt (typ: mean) |  | 9.52 | 9.91 | 10.25 | dB | leaves | T |
 | Gain after trim, 1.08 to 1.32 V, -40 to 85 C | 8 to 12 | 8.94 | 9.94 | 10.64 | dB | leaves | H |
@@ -97,7 +97,7 @@ extracted runs at the same corner. The runs, all of 2026-12-25, are:
 | Supply power after trim, 30 mismatch seeds at tt (typ: mean) |  | 4.41 | 4.51 | 4.68 | mW | leaves | T |
 | Supply power, 1.08 to 1.32 V, -40 to 85 C |  | 3.03 | 4.48 | 6.50 | mW | leaves | H |
 | Supply current in power-down, 20 us after pd rises | <= 1 | 0.008 | 0.060 | 0.096 | uA | leaves | S (pd) |
-| Supply current in power-down at ff, 85 C, 1.32 V |  |  | 1.77 |  | uA | schematic | S (pd, `--at temp=85`) |
+| Supply current in power-down at ff, 85 C, 1.32 V |  |  | 1.77 |  | uA | leaves | S (pd, `--at temp=85`) |
 | Wake-up from pd falling, after 100 us of power-down | <= 5 | 0.62 | 0.72 | 1.05 | us | leaves | S (pd) |
 | IF common-mode loop phase margin | >= 55 | 68.9 | 79.3 | 84.0 | deg | leaves | S (cmfb) |
 | IF common-mode loop gain | >= 20 | 37.2 | 39.9 | 42.2 | dB | leaves | S (cmfb) |
@@ -133,7 +133,8 @@ correlation of a transistor's gate and drain noise, mismatch, and every corner b
 
 pd high turns the macro off. Every static path is opened or held off by a switch, and what remains
 is leakage: 0.008 to 0.096 uA over the sign-off corners 20 us after pd rises, and 1.77 uA at
-ff, 85 C and 1.32 V, where leakage is largest (schematic). In power-down the IF pins are pulled to
+ff, 85 C and 1.32 V, where leakage is largest (leaves, `signoff sim signoff/ulu_fold.toml pd
+--corner ff_cold --at temp=85`). In power-down the IF pins are pulled to
 vdd, the reference's outputs are clamped off, and the RF and LO pins keep their internal bias
 resistors, which carry no current. When pd falls the reference starts from its own start-up and
 the supply current and IF common mode settle within 1% and 10 mV in 0.63 to 1.06 us (run S,
