@@ -349,7 +349,10 @@ and a *low* one affects a record or a budget only.
      - The CPU budget left out the fault reruns and the builds
      - medium
      - .ci/run prints the user and system time of the whole ``make test``
-     - CI_FIGURES
+     - Clean-clone CI (``.ci/run``, empty HOME, 8 cores): 678 s and 64.9 CPU-minutes alone, 698 s
+       and 67.0 CPU-minutes with the lock compared, against 3375 s and 269 CPU-minutes in the
+       previous release; the ulu_fold sign-off 622 s with its three faults. Every configuration
+       ends SIGNOFF PASS
 
 Static paths in power-down
 --------------------------

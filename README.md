@@ -165,8 +165,8 @@ an integrator takes, gathered in build/views/), `make rules` and `make layout-pn
 `make mc`, `make lo-drive` and `make psrr` run outside CI and write their pages in doc/.
 CI is `.ci/run`: it installs what is missing, runs `make test` and prints the CPU time of all it
 ran and each bench's run time.
-A clean-clone run took 3375 s on 8 cores, over the project's 30 minutes (signoff/pending,
-`ci_time_30min`).
+A clean-clone run took 678 s on 8 cores with 64.9 minutes of CPU time, with the configurations
+three at a time (the ulu_fold sign-off, the longest, 622 s).
 
 ## Trim procedure
 
