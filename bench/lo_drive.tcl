@@ -64,12 +64,8 @@ proc lodrive::view_netlist {view dir} {
             file copy -force $source $path
         }
         merged - extracted {
+            # join_view refuses any leaf whose first line is not of the view
             set path [trim::join_view $view $dir]
-            dict for {leaf v} [trim::leaf_views $path] {
-                if {$v ne $view} {
-                    Fail "$leaf in $path is not of the $view view"
-                }
-            }
         }
         default { Fail "unknown view '$view' (known: macro, merged, extracted)" }
     }

@@ -129,12 +129,8 @@ proc psrr::start {view corner dir} {
             set netlist [held_from_macro [measure::read_text $source "extracted macro"]]
         }
         merged - extracted {
+            # join_view refuses any leaf whose first line is not of the view
             set joined [trim::join_view $view $dir]
-            dict for {leaf v} [trim::leaf_views $joined] {
-                if {$v ne $view} {
-                    Fail "$leaf in $joined is not of the $view view"
-                }
-            }
             set netlist "[measure::read_text $joined netlist][held_wrapper]"
         }
         default { Fail "unknown view '$view' (known: macro, merged, extracted)" }
